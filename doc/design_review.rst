@@ -1,0 +1,210 @@
+Design review
+=============
+
+This page lists every way the library is known to fail as planned, with its
+fix and the test or run that covers it. A case stays open, and has a row in
+``signoff/pending``, until that test or run exists.
+
+Findings of the first review
+----------------------------
+
+Findings R1 to R9 come from "Design review of the architecture", and each
+fix is written into the plan ("multivolt-hardlib architecture"). None of the
+covering tests or runs is built yet. The project is at step 1 of the plan's
+Order of work, which takes the row template, the PCells, mvh_inv_x1 and
+mvh_tap through these checks of ``signoff run``: ``drc``, ``lvs``, ``pex``,
+``lef``, ``abutment``, ``original`` and ``lock``. The last column gives the
+step of the Order of work that builds the covering test or run and the
+pending rows that stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The DCVS input PMOS has its body in the row's VDD well, so at tt it
+       passes 6.6 nA instead of 13 uA. The cell then never converts a
+       falling input within a logic step.
+     - MPI sits in an NWell island tied to VDDL inside the cell, kept
+       1.8 um (NW.b1) from every VDD well. The sizing study simulates every
+       body as drawn, and the cell is budgeted at about 15 sites.
+     - The logic check and the convert_margin_dcvs row on mvh_lsdcvs_x1, and
+       LVS with the island's body net. Step 6 builds them, and
+       ``hardlib:logic``, ``hardlib:spec:convert_margin_dcvs`` and
+       ``plan:cell:mvh_lsdcvs_x1`` stay pending until then.
+   * - R2
+     - high
+     - With 30 ps ideal edges and no load, a sound inverter's output peaks
+       at 3.86 V and dips to -0.45 V at tt, so the first rated_hv row failed
+       healthy cells. The plan had also misread the process specification's
+       3.3 V VGS limit, which is stated for longer gates.
+     - The stress bench stays inside the stated operating range. Each 3.3 V
+       input is driven by mvh_inv_x4 at its min_capacitance, each output
+       carries its Liberty min_capacitance, and only the 1.2 V shifter
+       inputs get 30 ps ramps. The limit stays 3.6 V, and the fast corner
+       stays open.
+     - The stress bench and its rated_hv row, with the hand check on one
+       inverter chain. Step 3 builds them, and ``hardlib:spec:rated_hv`` and
+       ``plan:bench:stress`` stay pending until then.
+   * - R3
+     - high
+     - One inverter drives the reset devices of both latches of the
+       flip-flop, and a strike on its output flips both at 60 to 65 fC
+       while every storage node survives 1000 fC. The first upset bench
+       struck only X1 to X4 and would have reported 1000 fC.
+     - The upset bench strikes every internal net, and qcrit_min is the
+       least over all of them. Reset and clock each get two drivers placed
+       apart, one for each node pair, and their outputs join the sensitive
+       pairs of the spacing measurement.
+     - The upset_dfrbp and upset_dlhq rows. Step 4 builds the upset bench,
+       and ``hardlib:spec:qcrit_dfrbp``, ``hardlib:spec:qcrit_dlhq`` and
+       ``plan:bench:upset`` stay pending until they run.
+   * - R4
+     - high
+     - The first plan missed the 60 minute CI budget by a factor of 4 to 8.
+       Constraint bisection on 5 by 5 tables needed about 6,000 runs and
+       the upset bench about 1,200.
+     - Constraint tables are 3 by 3 at most, each point found from one
+       stepped transient and a short bisection. The upset bench starts at
+       1000 fC and bisects only the nets that flip, the pair charge runs at
+       tt only, and each fault has a narrow build target.
+     - The stage times printed by CI, which replace the 2-core estimates in
+       the budget table. Step 1 already prints the wall time of every Make
+       stage. The table is not measured yet, so ``plan:ci:budget`` stays
+       pending and every step adds to it.
+   * - R5
+     - high
+     - The stock ORFS flow buffers every input port with mvh_buf_x2, and a
+       3.3 V buffer on a 1.2 V input reads every high as low. The routed
+       check compares the GDS with a database that already holds the
+       buffers, so it passes.
+     - The block's flow keeps the structural netlist with
+       DONT_BUFFER_PORTS=1, GPL_TIMING_DRIVEN=0, no timing repair, and
+       dont_touch on every instance and on the 1.2 V nets.
+     - A block test that compares the routed instances and their masters
+       with the structural netlist. Step 5 builds it, and
+       ``plan:block:netlist_kept`` stays pending until then.
+   * - R6
+     - medium
+     - Nothing in the stock flow connects VDDL, because pdngen, the detailed
+       router and the platform's PDN script handle only VDD, VSS and their
+       own stripes. VDDL would be open in routed LVS or pass as a floating
+       net in each instance.
+     - The DCVS instances are abutted in one fixed row segment, so their
+       straps join into one Metal3 wire. The block's PDN script adds a
+       global connection for VDDL and a Metal4 stripe with Via3 onto that
+       wire.
+     - ``signoff routed`` and a block test that lists each VDDL pin with
+       its net. Step 5 builds them, and ``plan:block:vddl_pins`` and
+       ``hardlib:routed`` stay pending until then.
+   * - R7
+     - medium
+     - The EF-LS pass transistor pushes the output's charge back into the
+       1.2 V input net. With sg13g2_nand2_1 driving A and 100 fF on Y, the
+       input bumps to 59% of VDDL at tt and its charge varies threefold
+       across the load index.
+     - The locked input_kick_efls row bounds the bump at 0.25 of VDDL, with
+       sg13g2_buf_1 driving A and Y at its max_capacitance of at least
+       20 fF. If the bare cell cannot meet this with a steady pin
+       capacitance, Y is driven through an output buffer.
+     - The input_kick bench and the arcs check. Step 3 builds them, and
+       ``hardlib:spec:input_kick_efls`` and ``hardlib:arcs`` stay pending
+       until then.
+   * - R8
+     - medium
+     - The planned Q = C·V/2 cross-check differed from a correct bench by
+       2.6 times on an inverter node, because the restoring device supplies
+       charge during the 50 ps tail. An inverter also stores no value, so a
+       flip criterion never trips.
+     - The cross-check uses a short pulse (tr 1 ps, tf 5 ps), a "node
+       crosses VDD/2" criterion, and C from a small-signal run of the
+       extracted node with its devices.
+     - The upset measurement's own test. Step 4 builds it, and
+       ``plan:check:qcrit_hand`` stays pending until then.
+   * - R9
+     - medium
+     - The rebuilds of the faults were not budgeted. With a plain ``make``,
+       the EF-LS diode fault re-characterises the whole library in about
+       13,000 core-seconds.
+     - Every Make stage has a target for one cell, so a fault rebuilds only
+       the cell it touches. The budget table has a line for the faults.
+     - The budget table from the CI stage times. Step 1 already gives every
+       Make stage a per-cell target (for example
+       ``make gds CELL=mvh_inv_x1``). ``plan:ci:budget`` stays pending and
+       every step adds to it.
+
+Cases of the second review
+--------------------------
+
+A second review was made by reading the plan and the specification, and
+nothing was simulated. Each case below holds for the plan as written. None
+could be simulated yet, because the parts it concerns are not built. The
+cases are recorded as open, and each stays on the pending list until its part
+is built and the case is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - medium
+     - With X1 to X4 at 0, 1, 0, 1, one strike on the off PMOS drain of X1
+       and the off NMOS drain of X2 leaves both nodes floating at wrong
+       values and drives X3 and X4 into contention, which can flip the
+       cell. The opposite state exposes X2 with X3 and X4 with X1, but the
+       plan lists only X1 with X3 and X2 with X4, so such drains could sit
+       about 0.62 um apart across the well edge while the 2.0 um spacing
+       row passes.
+     - The spacing measurement also takes the PMOS drain of each node with
+       the NMOS drain of its successor (X4 wraps to X1) in both spacing
+       rows. This is applied before the flip-flop is placed.
+     - The spacing measurement in the spacing_dfrbp and spacing_dlhq rows.
+       Step 4 builds it, and ``review:S1`` stays pending until then.
+   * - S2
+     - medium
+     - The upset bench does not set D. A strike on an internal clock net
+       that reopens the gates writes back the same value, so the upset
+       goes unseen.
+     - After each state is stored, D is set to the opposite value before
+       the strike, and the master is left to settle with CLK low. The latch
+       is treated the same way with GATE low.
+     - The upset_dfrbp and upset_dlhq rows. Step 4 builds the upset bench,
+       and ``review:S2`` stays pending until then.
+   * - S3
+     - medium
+     - With one clock or reset driver for each node pair, a single strike
+       can still write a latch. Data enter on two nodes of one pair, so
+       both of their gates hang on one driver.
+     - The two nodes of a same-value pair (X1 and X3, or X2 and X4) get
+       separate clock and reset drivers, so no single driver can write or
+       reset both.
+     - The upset bench on the clock and reset nets. Step 4 builds it, and
+       ``review:S3`` stays pending until then.
+   * - S4
+     - medium
+     - min_capacitance has no lower bound tied to real use, and the block
+       is not checked against it. rated_hv can then pass on a heavier load
+       than a block presents on a short net or an unused Q_N.
+     - min_capacitance is the smallest load you can connect, which is zero
+       for an output that may stay open. The block fails on any output
+       outside its Liberty capacitance limits.
+     - The stress bench in step 3 and the block's load check in step 5.
+       ``review:S4`` stays pending until both are built.
+
+Adding a finding
+----------------
+
+To add a finding, you add a row to the table here with the test or run that
+covers it. You also add a row to ``signoff/pending``, which stays until that
+test or run exists.

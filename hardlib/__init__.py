@@ -1,0 +1,1 @@
+"""multivolt-hardlib."""

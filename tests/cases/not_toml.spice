@@ -1,0 +1,3 @@
+* a schematic where a tech file is expected
+.subckt not_toml A VSS
+.ends

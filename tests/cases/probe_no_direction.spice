@@ -1,0 +1,4 @@
+* probe with a port that PININFO leaves out
+.subckt probe A Y
+*.PININFO A:I
+.ends

@@ -1,0 +1,145 @@
+"""Tests of the PCell rule limits."""
+
+import klayout.db as db
+import pytest
+
+from hardlib import tech
+from hardlib.layout.pcells import Drawing, GateContact, MosStack, RuleError, Tie, snap_up
+
+RULES = tech.load_rules()
+LAYERS = tech.load_layers()
+STEP = RULES["grid"]
+
+
+def under(value):
+    """One grid step short of a limit."""
+    return round(value - STEP, 6)
+
+
+def rules_with(name, value):
+    """The real rules with one value changed."""
+    values = dict(RULES.values)
+    values[name] = value
+    return tech.Rules(values, RULES.sections, RULES.kit)
+
+
+def new_drawing():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return Drawing(layout, layout.create_cell("probe"), LAYERS, RULES)
+
+
+def least_contact_width(rules):
+    return round(rules["Cnt.a"] + 2 * rules["Cnt.c"], 6)
+
+
+def least_tie_height(rules):
+    """The least grid height whose area at the least width meets Act.d."""
+    return snap_up(rules["Act.d"] / least_contact_width(rules), rules["grid"])
+
+
+def test_rule_error_is_tech_error():
+    assert issubclass(RuleError, tech.TechError)
+
+
+@pytest.mark.parametrize("kind, rule", [("nmos", "Gat.a3"), ("pmos", "Gat.a4")])
+def test_gate_length_limit(kind, rule):
+    least = RULES[rule]
+    print(f"checking {kind} gate length {under(least)} refused and {least} accepted ({rule})")
+    with pytest.raises(RuleError, match=f"gate length {under(least)} um is under {rule}"):
+        MosStack(RULES, kind, 1.0, under(least))
+    assert MosStack(RULES, kind, 1.0, least).length == least
+
+
+def test_nmos_refuses_pmos_length():
+    print(f"checking nmos at the pmos limit {RULES['Gat.a4']} is refused")
+    with pytest.raises(RuleError, match="Gat.a3"):
+        MosStack(RULES, "nmos", 1.0, RULES["Gat.a4"])
+
+
+def test_finger_width_limit():
+    least = least_contact_width(RULES)
+    print(f"checking finger width {under(least)} refused and {least} accepted")
+    with pytest.raises(RuleError, match=f"finger width {under(least)} um is under {least} um"):
+        MosStack(RULES, "nmos", under(least), RULES["Gat.a3"])
+    assert MosStack(RULES, "nmos", least, RULES["Gat.a3"]).width == least
+
+
+def test_finger_width_limit_set_by_activ():
+    rules = rules_with("Act.a", 0.30)
+    print("checking the finger width limit follows Act.a when Act.a is the greater")
+    with pytest.raises(RuleError, match="finger width 0.295 um is under 0.3 um"):
+        MosStack(rules, "nmos", 0.295, rules["Gat.a3"])
+    MosStack(rules, "nmos", 0.30, rules["Gat.a3"])
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5])
+def test_fingers_refused(fingers):
+    with pytest.raises(RuleError, match=f"fingers must be a positive whole number, not {fingers}"):
+        MosStack(RULES, "nmos", 1.0, RULES["Gat.a3"], fingers)
+
+
+@pytest.mark.parametrize("width, length", [(1.0, 0.452), (1.002, 0.45)])
+def test_off_grid_refused(width, length):
+    print(f"checking width {width} and length {length} against the {STEP} um grid")
+    with pytest.raises(RuleError, match="off the 0.005 um drawing grid"):
+        MosStack(RULES, "nmos", width, length)
+
+
+def test_device_kind_refused():
+    with pytest.raises(RuleError, match="device kind must be nmos or pmos"):
+        MosStack(RULES, "nfet", 1.0, RULES["Gat.a3"])
+
+
+def test_stack_draws_at_limits():
+    print("checking a two-finger stack at the least width and length draws on grid")
+    stack = MosStack(RULES, "nmos", least_contact_width(RULES), RULES["Gat.a3"], 2)
+    drawn = stack.draw(new_drawing(), 0, 1.0)
+    assert len(drawn["gates"]) == 2 and len(drawn["columns"]) == 3
+    assert drawn["activ"][2] == stack.extent
+
+
+@pytest.mark.parametrize("width, height", [(0.255, 0.6), (0.6, 0.255)])
+def test_tie_side_limit(width, height):
+    print(f"checking a tie of {width} by {height} um is refused")
+    with pytest.raises(RuleError, match=f"tie of {width} by {height} um cannot hold a Cont"):
+        Tie(RULES, "substrate", width, height)
+
+
+def test_tie_at_limits():
+    least = least_contact_width(RULES)
+    height = round(least_tie_height(RULES), 6)
+    print(f"checking a tie of {least} by {height} um is accepted")
+    assert least * height >= RULES["Act.d"]
+    Tie(RULES, "nwell", least, height).draw(new_drawing(), 0, 0)
+
+
+def test_tie_area_limit():
+    least = least_contact_width(RULES)
+    height = under(least_tie_height(RULES))
+    print(f"checking a tie of {least} by {height} um is refused by area")
+    assert least * height < RULES["Act.d"] and height >= least
+    with pytest.raises(RuleError, match="is under Act.d"):
+        Tie(RULES, "substrate", least, height)
+    with pytest.raises(RuleError, match="is under Act.d"):
+        Tie(RULES, "substrate", least, least)
+
+
+def test_tie_off_grid_refused():
+    least = least_contact_width(RULES)
+    with pytest.raises(RuleError, match="off the 0.005 um drawing grid"):
+        Tie(RULES, "substrate", least, 0.472).draw(new_drawing(), 0, 0)
+
+
+def test_tie_kind_refused():
+    with pytest.raises(RuleError, match="tie kind must be nwell or substrate"):
+        Tie(RULES, "pwell", 0.5, 0.5)
+
+
+def test_gate_contact_limit():
+    least = round(RULES["Cnt.a"] + 2 * RULES["Cnt.d"], 6)
+    print(f"checking a gate of {under(least)} um refused and {least} um accepted")
+    with pytest.raises(RuleError, match="cannot enclose a Cont by Cnt.d"):
+        GateContact(RULES).draw(new_drawing(), (0, under(least)), 1.0)
+    pad = GateContact(RULES).draw(new_drawing(), (0, least), 1.0)
+    assert pad[2] - pad[0] == pytest.approx(RULES["Cnt.a"])
