@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from hardlib import tech
-from hardlib.layout.pcells import Drawing, GateContact, MosStack, RuleError, Tie, snap_up
+from hardlib.layout.pcells import ContactColumn, Drawing, GateContact, MosStack, RuleError, Tie, Via1Array, snap_up
 
 RULES = tech.load_rules()
 LAYERS = tech.load_layers()
@@ -143,3 +143,71 @@ def test_gate_contact_limit():
         GateContact(RULES).draw(new_drawing(), (0, under(least)), 1.0)
     pad = GateContact(RULES).draw(new_drawing(), (0, least), 1.0)
     assert pad[2] - pad[0] == pytest.approx(RULES["Cnt.a"])
+
+
+# Contact column and Via1 array
+
+
+def layer_boxes(drawing, name):
+    index = drawing.layer(name)
+    return sorted((shape.dbbox()
+                   for shape in drawing.cell.shapes(index).each()), key=lambda box: (box.bottom, box.left))
+
+
+def test_contact_column_at_one_cut():
+    drawing = new_drawing()
+    size = RULES["Cnt.a"]
+    print(f"checking one Cont in a range of exactly Cnt.a = {size} um")
+    ContactColumn(RULES).draw(drawing, 1.0, 1.0, round(1.0 + size, 6))
+    assert len(layer_boxes(drawing, "Cont.drawing")) == 1
+
+
+def test_contact_column_just_short():
+    drawing = new_drawing()
+    with pytest.raises(RuleError, match="no Cont fits"):
+        ContactColumn(RULES).draw(drawing, 1.0, 1.0, round(1.0 + under(RULES["Cnt.a"]), 6))
+
+
+def test_contact_column_spacing():
+    drawing = new_drawing()
+    size, space = RULES["Cnt.a"], RULES["Cnt.b"]
+    two = round(2 * size + space, 6)
+    print(f"checking two Cont at exactly Cnt.b and one in a grid step less ({two} um)")
+    ContactColumn(RULES).draw(drawing, 1.0, 0.0, two)
+    cuts = layer_boxes(drawing, "Cont.drawing")
+    assert len(cuts) == 2
+    assert round(cuts[1].bottom - cuts[0].top, 6) == space
+    drawing = new_drawing()
+    ContactColumn(RULES).draw(drawing, 1.0, 0.0, under(two))
+    assert len(layer_boxes(drawing, "Cont.drawing")) == 1
+
+
+@pytest.mark.parametrize("rows, columns, x_rule", [(3, 3, "V1.b"), (4, 4, "V1.b1"), (4, 3, "V1.b"), (3, 4, "V1.b")])
+def test_via1_array_space(rows, columns, x_rule):
+    drawing = new_drawing()
+    Via1Array(RULES, rows, columns).draw(drawing, 2.0, 2.0)
+    cuts = layer_boxes(drawing, "Via1.drawing")
+    print(f"checking a {rows} by {columns} Via1 array uses {x_rule} along x")
+    assert len(cuts) == rows * columns
+    xs = sorted({cut.left for cut in cuts})
+    ys = sorted({cut.bottom for cut in cuts})
+    assert round(xs[1] - xs[0] - RULES["V1.a"], 6) == RULES[x_rule]
+    assert round(ys[1] - ys[0] - RULES["V1.a"], 6) == RULES["V1.b"]
+
+
+def test_via1_array_enclosures():
+    drawing = new_drawing()
+    box = Via1Array(RULES, 1, 2).draw(drawing, 2.0, 2.0)
+    metal1 = layer_boxes(drawing, "Metal1.drawing")[0]
+    metal2 = layer_boxes(drawing, "Metal2.drawing")[0]
+    print("checking Metal1 and Metal2 enclose a 1 by 2 Via1 array by their rules")
+    assert round(box[0] - metal1.left, 6) >= RULES["V1.c"]
+    assert round(box[1] - metal1.bottom, 6) >= RULES["V1.c1"]
+    assert round(box[0] - metal2.left, 6) >= RULES["Mn.c"]
+    assert round(box[1] - metal2.bottom, 6) >= RULES["Mn.c1"]
+
+
+@pytest.mark.parametrize("rows, columns", [(0, 1), (1, 0), (1.5, 1)])
+def test_via1_array_refused(rows, columns):
+    with pytest.raises(RuleError, match="Via1 array"):
+        Via1Array(RULES, rows, columns)

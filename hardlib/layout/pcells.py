@@ -88,25 +88,39 @@ class ContactColumn:
         return (x0, cuts[0], x0 + size, top)
 
 
-class Via1Cut:
-    """One Via1 with its Metal1 and Metal2 landings."""
+class Via1Array:
+    """A rows by columns array of Via1 with its Metal1 and Metal2 landings."""
 
-    def __init__(self, rules):
+    def __init__(self, rules, rows=1, columns=1):
+        if min(rows, columns) < 1 or int(rows) != rows or int(columns) != columns:
+            raise RuleError(f"a Via1 array needs whole rows and columns of at least 1, not {rows} by {columns}")
         self.rules = rules
+        self.rows = int(rows)
+        self.columns = int(columns)
+        # The wider space of V1.b1 is needed in one direction only, so it is taken along x.
+        self.x_space = rules["V1.b1"] if rows > 3 and columns > 3 else rules["V1.b"]
+        self.y_space = rules["V1.b"]
 
     def draw(self, drawing, x_center, y_center, metal1=True, metal2=True):
-        size = self.rules["V1.a"]
-        half = size / 2
-        x0, y0 = round(x_center - half, 6), round(y_center - half, 6)
-        drawing.box("Via1.drawing", x0, y0, x0 + size, y0 + size)
+        rules = self.rules
+        size = rules["V1.a"]
+        width = self.columns * size + (self.columns - 1) * self.x_space
+        height = self.rows * size + (self.rows - 1) * self.y_space
+        x0, y0 = round(x_center - width / 2, 6), round(y_center - height / 2, 6)
+        for row in range(self.rows):
+            for column in range(self.columns):
+                x = round(x0 + column * (size + self.x_space), 6)
+                y = round(y0 + row * (size + self.y_space), 6)
+                drawing.box("Via1.drawing", x, y, x + size, y + size)
+        x1, y1 = round(x0 + width, 6), round(y0 + height, 6)
         if metal1:
-            side, endcap = self.rules["V1.c"], self.rules["V1.c1"]
-            drawing.box("Metal1.drawing", x0 - side, y0 - endcap, x0 + size + side, y0 + size + endcap)
+            side, endcap = rules["V1.c"], rules["V1.c1"]
+            drawing.box("Metal1.drawing", x0 - side, y0 - endcap, x1 + side, y1 + endcap)
         if metal2:
-            endcap = self.rules["Mn.c1"]
-            width = max(size, self.rules["Mn.a"])
-            drawing.box("Metal2.drawing", x_center - width / 2, y0 - endcap, x_center + width / 2, y0 + size + endcap)
-        return (x0, y0, x0 + size, y0 + size)
+            endcap = rules["Mn.c1"]
+            grow = max(rules["Mn.c"], (rules["Mn.a"] - width) / 2)
+            drawing.box("Metal2.drawing", x0 - grow, y0 - endcap, x1 + grow, y1 + endcap)
+        return (x0, y0, x1, y1)
 
 
 class MosStack:
