@@ -33,8 +33,11 @@ class Row:
                                   template.psd_bottom + rules["pSD.i1"]), 6)
         self.pmos_high = round(template.height - self.nmos_low, 6)
         self.side = max(rules["TGO.a"], rules["NW.c1"])
-        if self.nmos_high <= self.nmos_low or self.pmos_high <= self.pmos_low:
-            raise RuleError("the template's well boundary leaves no room for a device band")
+        least = max(rules["Act.a"], rules["Cnt.a"] + 2 * rules["Cnt.c"])
+        for kind, low, high in (("NMOS", self.nmos_low, self.nmos_high), ("PMOS", self.pmos_low, self.pmos_high)):
+            if high - low < least - 1e-9:
+                raise RuleError(f"the template's well boundary leaves no room for a contacted {kind} finger "
+                                f"({high - low:.3f} um of {least:.3f} um)")
 
     def width_for(self, extent):
         """Cell width in whole sites for devices spanning extent um."""
