@@ -6,7 +6,7 @@ Each cell is drawn from source on every build by the library's own PCells (Pytho
 
 ## Cells
 
-These cells are built now. The areas come from the `signoff run` whose stage times are listed under Build times.
+These cells are built now. The areas are the figures `mvh_inv_x1.area_um2` and `mvh_tap.area_um2` of the `signoff run` in the CI runs listed under Build times.
 
 | Cell | Function | Pins | Size (um) | Area (um2) |
 |---|---|---|---|---|
@@ -62,6 +62,19 @@ make extract CELL=mvh_inv_x1
 The committed LEF files in lef/ must equal the built ones, which `signoff run` checks. After a change to a layout, run `make views` and commit lef/.
 
 Each Make stage prints its wall time as `stage NAME: SECONDS s`. CI runs `bash .ci/run`, which installs the Python packages, runs `make check` and prints signoff/pending.
+
+## Build times
+
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of the tree just before this table was added, one on the 8-core development machine and one limited to two of its cores with `taskset -c 0,1`. The stages that later steps add (characterisation, benches and study, block, faults) are not built yet.
+
+| Stage | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| gds | 0.7 | 0.6 |
+| lef | 1.0 | 0.8 |
+| extract | 3.0 | 3.0 |
+| test | 1.2 | 1.2 |
+| signoff | 12.0 | 23.6 |
+| whole .ci/run | 19.2 | 30.4 |
 
 ## Open items
 
