@@ -58,9 +58,9 @@ class Cell:
         self.drawing = Drawing(self.layout, self.layout.create_cell(name), layers, rules)
         self.pins = {}
         height = template.height
-        for name in template.cover:
-            purpose = "boundary" if name == "prBoundary" else "drawing"
-            self.drawing.box(f"{name}.{purpose}", 0, 0, width, height)
+        for layer in template.cover:
+            purpose = "boundary" if layer == "prBoundary" else "drawing"
+            self.drawing.box(f"{layer}.{purpose}", 0, 0, width, height)
         self.drawing.box("NWell.drawing", 0, template.nwell_bottom, width, height)
         rail = Rail(template)
         self.pins[template.rail_bottom] = [rail.draw(self.drawing, width, 0, template.rail_bottom)]
@@ -129,14 +129,14 @@ def tap(template, rules, layers):
     drawing = cell.drawing
     x0 = round((cell.width - tie_width) / 2, 3)
 
-    # Tie the substrate under the NMOS band
+    # Tie the substrate in the NMOS band
     low = row.nmos_low
     high = round(min(template.nwell_bottom - rules["NW.f1"],
                      template.psd_bottom - rules["pSD.b"] - rules["pSD.c1"]), 6)
     column = Tie(rules, "substrate", tie_width, round(high - low, 6)).draw(drawing, x0, low)
     drawing.box("Metal1.drawing", column[0], 0, column[2], column[3] + rules["M1.c1"])
 
-    # Tie the NWell under the PMOS band
+    # Tie the NWell in the PMOS band
     low = round(template.nwell_bottom + rules["NW.e1"], 6)
     low = max(low, row.pmos_low)
     high = row.pmos_high

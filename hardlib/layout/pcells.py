@@ -254,14 +254,15 @@ class Tie:
 
 
 class Rail:
-    """A supply rail on Metal1 centred on a cell edge, with its pin and label."""
+    """A supply rail centred on a cell edge, with its pin and label."""
 
     def __init__(self, template):
         self.template = template
 
     def draw(self, drawing, width, y_center, net):
         half = self.template.rail_width / 2
-        box = drawing.box("Metal1.drawing", 0, y_center - half, width, y_center + half)
-        drawing.box("Metal1.pin", *box)
-        drawing.text("Metal1.text", net, width / 2, y_center)
+        layer = self.template.rail_layer
+        box = drawing.box(f"{layer}.drawing", 0, y_center - half, width, y_center + half)
+        drawing.box(f"{layer}.pin", *box)
+        drawing.text(f"{layer}.text", net, width / 2, y_center)
         return box
