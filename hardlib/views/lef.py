@@ -60,7 +60,7 @@ def rectangles(region):
 
 
 def abstract(gds, name, layers):
-    """Pins and obstructions of one cell: {net: {metal: [boxes]}}, {metal: [boxes]}, size box."""
+    """Pins and obstructions of one cell: {net: {metal: Region}}, {metal: Region}, boundary box, dbu."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(name)
