@@ -242,12 +242,20 @@ class Tie:
         self.width = width
         self.height = height
 
+    @property
+    def implant_grow(self):
+        """pSD past the Activ of a substrate tie, enough for pSD.c1 and for Cnt.g2 on a cut at Cnt.c."""
+        rules = self.rules
+        if self.kind != "substrate":
+            return 0.0
+        return round(max(rules["pSD.c1"], rules["Cnt.g2"] - rules["Cnt.c"]), 6)
+
     def draw(self, drawing, x0, y0):
         rules = self.rules
         x1, y1 = round(x0 + self.width, 6), round(y0 + self.height, 6)
         drawing.box("Activ.drawing", x0, y0, x1, y1)
         if self.kind == "substrate":
-            grow = rules["pSD.c1"]
+            grow = self.implant_grow
             drawing.box("pSD.drawing", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
         enclosure = rules["Cnt.c"]
         return ContactColumn(rules).draw(drawing, round((x0 + x1) / 2, 6), y0 + enclosure, y1 - enclosure)
