@@ -5,6 +5,7 @@ import pytest
 
 from hardlib import tech
 from hardlib.layout import cells
+from hardlib.layout.pcells import Tie
 from hardlib.views.lef import read_pininfo
 
 LAYERS = tech.load_layers()
@@ -80,3 +81,96 @@ def test_row_without_room(tmp_path, low, fits, kind):
     else:
         with pytest.raises(cells.RuleError, match=f"no room for a contacted {kind} finger"):
             cells.Row(template, tech.load_rules())
+
+
+# Well spaces with the pSD boundary raised above the NWell boundary
+
+
+def template_with_wells(tmp_path, nwell_bottom, psd_bottom):
+    text = (tech.TECH / "template.toml").read_text()
+    for key in ("nwell_bottom_um", "psd_bottom_um"):
+        assert f"{key} = 2.10" in text, f"{key} = 2.10 is not in tech/template.toml"
+    path = tmp_path / "template.toml"
+    path.write_text(text.replace("nwell_bottom_um = 2.10", f"nwell_bottom_um = {nwell_bottom}")
+                    .replace("psd_bottom_um = 2.10", f"psd_bottom_um = {psd_bottom}"))
+    return tech.load_template(path)
+
+
+def psd_raise(rules):
+    """A pSD rise above the NWell boundary that leaves NW.d1 and NW.f1 as the binding limits below it."""
+    grow = Tie(rules, "substrate", 1.0, 1.0).implant_grow
+    return round(max(rules["pSD.j1"] - rules["NW.d1"], rules["pSD.b"] + grow - rules["NW.f1"]) + 0.01, 6)
+
+
+def drawn_regions(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+
+    def region(name):
+        index = layout.find_layer(*LAYERS[name])
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+    return layout, top, region
+
+
+def test_nmos_band_keeps_nwell_space(tmp_path):
+    rules = tech.load_rules()
+    nwell_bottom = tech.load_template().nwell_bottom
+    psd_bottom = round(nwell_bottom + psd_raise(rules), 6)
+    row = cells.Row(template_with_wells(tmp_path, nwell_bottom, psd_bottom), rules)
+    print(f"checking NWell at {nwell_bottom} um and pSD at {psd_bottom} um: the NMOS band ends at {row.nmos_high} um, "
+          f"NW.d1 = {rules['NW.d1']} um below the NWell")
+    assert row.nmos_high <= round(nwell_bottom - rules["NW.d1"], 6)
+
+
+@pytest.mark.parametrize("short", [False, True])
+def test_nmos_band_room_from_nwell_space(tmp_path, short):
+    rules = tech.load_rules()
+    least = max(rules["Act.a"], rules["Cnt.a"] + 2 * rules["Cnt.c"])
+    nmos_low = cells.Row(tech.load_template(), rules).nmos_low
+    nwell_bottom = round(nmos_low + least + rules["NW.d1"] - (rules["grid"] if short else 0), 6)
+    psd_bottom = round(nwell_bottom + psd_raise(rules), 6)
+    template = template_with_wells(tmp_path, nwell_bottom, psd_bottom)
+    print(f"checking NWell at {nwell_bottom} um with pSD at {psd_bottom} um "
+          f"{'leaves no' if short else 'leaves'} room for a contacted NMOS finger by NW.d1")
+    if short:
+        with pytest.raises(cells.RuleError, match="no room for a contacted NMOS finger"):
+            cells.Row(template, rules)
+    else:
+        cells.Row(template, rules)
+
+
+@pytest.mark.parametrize("name", sorted(cells.ASSEMBLERS))
+def test_activ_keeps_nwell_space(tmp_path, name):
+    rules = tech.load_rules()
+    nwell_bottom = tech.load_template().nwell_bottom
+    psd_bottom = round(nwell_bottom + psd_raise(rules), 6)
+    template = template_with_wells(tmp_path, nwell_bottom, psd_bottom)
+    _, path = cells.build(name, tmp_path, template=template, rules=rules)
+    layout, _, region = drawn_regions(path)
+    nwell, implant = region("NWell.drawing"), region("pSD.drawing")
+    outside = region("Activ.drawing") - nwell
+    for kind, activ, rule in (("N+Activ", outside - implant, "NW.d1"), ("substrate tie", outside & implant, "NW.f1")):
+        print(f"checking {name} with pSD at {psd_bottom} um: {kind} ({activ.count()} shapes) keeps {rule} from NWell")
+        assert (activ & nwell).is_empty()
+        space = round(rules[rule] / layout.dbu)
+        assert activ.separation_check(nwell, space).is_empty(), f"{name}: {kind} within {rule} of NWell"
+
+
+# Gates of the two bands
+
+
+@pytest.mark.parametrize("name", sorted(cells.ASSEMBLERS))
+def test_gates_stay_in_own_band(tmp_path, name):
+    _, path = cells.build(name, tmp_path)
+    layout, top, region = drawn_regions(path)
+    nwell = region("NWell.drawing")
+    activ = region("Activ.drawing")
+    bands = {"NMOS": activ - nwell, "PMOS": activ & nwell}
+    index = layout.find_layer(*LAYERS["GatPoly.drawing"])
+    stripes = [] if index is None else [db.Region(shape.polygon) for shape in top.shapes(index).each()]
+    print(f"checking {name}: none of {len(stripes)} GatPoly shapes crosses both the NMOS and the PMOS Activ")
+    for stripe in stripes:
+        assert (stripe & bands["NMOS"]).is_empty() or (stripe & bands["PMOS"]).is_empty(), \
+            f"{name}: GatPoly shape {stripe.bbox()} enters both bands"

@@ -128,3 +128,18 @@ def test_tie_implant_takes_the_greater_rule(psd_c1, cnt_g2, grow):
     print(f"checking pSD.c1 {psd_c1} and Cnt.g2 {cnt_g2} give a substrate tie implant of {grow} um")
     assert Tie(rules, "substrate", 0.3, 1.0).implant_grow == pytest.approx(grow)
     assert Tie(rules, "nwell", 0.3, 1.0).implant_grow == 0
+
+
+@pytest.mark.parametrize("psd_bottom, fits", [(2.10, True), (2.22, True), (2.225, False), (2.30, False)])
+def test_inverter_devices_fit_their_bands(tmp_path, psd_bottom, fits):
+    text = (tech.TECH / "template.toml").read_text()
+    path = tmp_path / "template.toml"
+    path.write_text(text.replace("psd_bottom_um = 2.10", f"psd_bottom_um = {psd_bottom}"))
+    template = tech.load_template(path)
+    row = cells.Row(template, RULES)
+    print(f"checking pSD at {psd_bottom} um leaves a PMOS band of {row.pmos_high - row.pmos_low:.3f} um for 2.0 um")
+    if fits:
+        cells.inv_x1(template, RULES, LAYERS)
+    else:
+        with pytest.raises(RuleError, match="PMOS finger does not fit"):
+            cells.inv_x1(template, RULES, LAYERS)

@@ -125,6 +125,27 @@ def test_tie_area_limit():
         Tie(RULES, "substrate", least, least)
 
 
+def exact_area_sides(rules):
+    """Two grid sides, each wide enough for a Cont, whose product is exactly Act.d."""
+    least = round(least_contact_width(rules) / rules["grid"])
+    area = round(rules["Act.d"] / rules["grid"] ** 2)
+    for width in range(least, area // least + 1):
+        if area % width == 0 and area // width >= least:
+            return round(width * rules["grid"], 6), round(area // width * rules["grid"], 6)
+    raise AssertionError(f"no grid rectangle has an area of exactly Act.d = {rules['Act.d']} um2")
+
+
+def test_tie_area_at_limit():
+    width, height = exact_area_sides(RULES)
+    print(f"checking ties of {width} by {height} um (exactly Act.d) are accepted both ways round")
+    assert (Tie(RULES, "substrate", width, height).width, Tie(RULES, "nwell", height, width).width) == (width, height)
+    print(f"checking ties of {width} by {under(height)} um are refused both ways round")
+    with pytest.raises(RuleError, match="is under Act.d"):
+        Tie(RULES, "substrate", width, under(height))
+    with pytest.raises(RuleError, match="is under Act.d"):
+        Tie(RULES, "nwell", under(height), width)
+
+
 def test_tie_off_grid_refused():
     least = least_contact_width(RULES)
     with pytest.raises(RuleError, match="off the 0.005 um drawing grid"):
@@ -211,3 +232,20 @@ def test_via1_array_enclosures():
 def test_via1_array_refused(rows, columns):
     with pytest.raises(RuleError, match="Via1 array"):
         Via1Array(RULES, rows, columns)
+
+
+@pytest.mark.parametrize("rows, columns", [(1, 1), (2, 1), (3, 2), (4, 4)])
+def test_via1_array_height(rows, columns):
+    drawing = new_drawing()
+    size, space = RULES["V1.a"], RULES["V1.b"]
+    height = round(rows * size + (rows - 1) * space, 6)
+    print(f"checking a {rows} by {columns} Via1 array is {height} um tall and centred, with its landings")
+    box = Via1Array(RULES, rows, columns).draw(drawing, 2.0, 2.0)
+    assert round(box[3] - box[1], 6) == height
+    assert round((box[1] + box[3]) / 2, 6) == 2.0
+    cuts = layer_boxes(drawing, "Via1.drawing")
+    assert round(cuts[0].bottom, 6) == box[1] and round(cuts[-1].top, 6) == box[3]
+    metal1 = layer_boxes(drawing, "Metal1.drawing")[0]
+    metal2 = layer_boxes(drawing, "Metal2.drawing")[0]
+    assert round(metal1.height(), 6) == round(height + 2 * RULES["V1.c1"], 6)
+    assert round(metal2.height(), 6) == round(height + 2 * RULES["Mn.c1"], 6)

@@ -20,8 +20,8 @@ def write_kit_map(pdk_root, entries):
     """Write a small layer properties file where the kit keeps its own."""
     path = pdk_root / "ihp-sg13g2" / tech.KITS["ihp-sg13g2"]
     path.parent.mkdir(parents=True)
-    items = "".join(f"<properties><name>{name}</name><source>{source}</source></properties>"
-                    for name, source in entries)
+    items = "".join("<properties>" + ("" if name is None else f"<name>{name}</name>")
+                    + f"<source>{source}</source></properties>" for name, source in entries)
     path.write_text(f"<layer-properties>{items}</layer-properties>")
     return path
 
@@ -83,6 +83,27 @@ def test_template_missing_table(tmp_path):
 def test_template_well_outside_row(tmp_path):
     path = edited(tmp_path, tech.TECH / "template.toml", "nwell_bottom_um = 2.10", "nwell_bottom_um = 5.04")
     with pytest.raises(tech.TechError, match="NWell bottom 5.04 um lies outside the row"):
+        tech.load_template(path)
+
+
+@pytest.mark.parametrize("bottom, inside", [(0.0, False), (-0.005, False), (0.005, True),
+                                            (5.035, True), (5.04, False)])
+def test_template_well_edges(tmp_path, bottom, inside):
+    print(f"checking an NWell bottom at {bottom} um is {'accepted' if inside else 'refused'}")
+    path = edited(tmp_path, tech.TECH / "template.toml", "nwell_bottom_um = 2.10", f"nwell_bottom_um = {bottom}")
+    if inside:
+        assert tech.load_template(path).nwell_bottom == bottom
+    else:
+        with pytest.raises(tech.TechError, match=f"NWell bottom {bottom} um lies outside the row"):
+            tech.load_template(path)
+
+
+@pytest.mark.parametrize("layers", ['["ThickGateOx", 5]', '["ThickGateOx", ""]', '"ThickGateOx"', "3"])
+def test_template_cover_not_layer_names(tmp_path, layers):
+    print(f"checking cover layers = {layers} is refused")
+    path = edited(tmp_path, tech.TECH / "template.toml", 'layers = ["ThickGateOx", "DigiBnd", "prBoundary"]',
+                  f"layers = {layers}")
+    with pytest.raises(tech.TechError, match=r"\[cover\]: 'layers' must be a list of layer names"):
         tech.load_template(path)
 
 
@@ -172,3 +193,12 @@ def test_kit_map_garbled_source(tmp_path):
     write_kit_map(tmp_path / "pdk", [("Activ.drawing", "1/drawing@1")])
     with pytest.raises(tech.TechError, match="Activ.drawing"):
         tech.read_kit_layers("ihp-sg13g2", tmp_path / "pdk")
+
+
+@pytest.mark.parametrize("name", ["", None])
+def test_kit_map_unnamed_entry_skipped(tmp_path, name):
+    # An unnamed entry cannot be a layer the project uses, and write_layers reports any used layer it lacks.
+    print(f"checking a kit entry with name {name!r} and a valid source is left out of the map")
+    write_kit_map(tmp_path / "pdk", [("Activ.drawing", "1/0@1"), (name, "5/0@1"), ("GatPoly.drawing", "")])
+    layers, _ = tech.read_kit_layers("ihp-sg13g2", tmp_path / "pdk")
+    assert layers == {"Activ.drawing": (1, 0)}

@@ -53,6 +53,13 @@ class Row:
                 raise RuleError(f"the template's well boundary leaves no room for a contacted {kind} finger "
                                 f"({high - low:.3f} um of {least:.3f} um)")
 
+    def check_fits(self, nmos_width, pmos_width):
+        """Refuse devices wider than their bands."""
+        for kind, width, low, high in (("NMOS", nmos_width, self.nmos_low, self.nmos_high),
+                                       ("PMOS", pmos_width, self.pmos_low, self.pmos_high)):
+            if width > high - low + 1e-9:
+                raise RuleError(f"a {width} um {kind} finger does not fit its band of {high - low:.3f} um")
+
     def width_for(self, extent):
         """Cell width in whole sites for devices spanning extent um."""
         site = self.template.site_width
@@ -125,6 +132,7 @@ def inv_x1(template, rules, layers):
     length = template.gate_length
     nmos = MosStack(rules, "nmos", 1.0, length)
     pmos = MosStack(rules, "pmos", 2.0, length)
+    row.check_fits(nmos.width, pmos.width)
     extent = max(nmos.extent, pmos.extent)
     cell = Cell("mvh_inv_x1", row.width_for(extent), row, layers)
     drawing = cell.drawing
