@@ -10,12 +10,14 @@ Findings of the first review
 
 Findings R1 to R9 come from "Design review of the architecture", and each
 fix is written into the plan ("multivolt-hardlib architecture"). None of the
-covering tests or runs is built yet. The project is at step 1 of the plan's
-Order of work, which takes the row template, the PCells, mvh_inv_x1 and
+covering tests or runs is built yet. The project is at step 2 of the plan's
+Order of work. Step 1 took the row template, the PCells, mvh_inv_x1 and
 mvh_tap through these checks of ``signoff run``: ``drc``, ``lvs``, ``pex``,
-``lef``, ``abutment``, ``original`` and ``lock``. The last column gives the
-step of the Order of work that builds the covering test or run and the
-pending rows that stay open until then.
+``lef``, ``abutment``, ``original`` and ``lock``. Step 2 adds the cell-edge
+margins, the characteriser, Liberty at tt and ss and the Verilog models,
+through ``logic``, ``liberty``, ``arcs`` and ``rebuilt``. The last column
+gives the step of the Order of work that builds the covering test or run and
+the pending rows that stay open until then.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +52,7 @@ pending rows that stay open until then.
        inputs get 30 ps ramps. The limit stays 3.6 V, and the fast corner
        stays open.
      - The stress bench and its rated_hv row, with the hand check on one
-       inverter chain. Step 3 builds them, and ``hardlib:spec:rated_hv`` and
+       inverter chain. Step 4 builds them, and ``hardlib:spec:rated_hv`` and
        ``plan:bench:stress`` stay pending until then.
    * - R3
      - high
@@ -62,7 +64,7 @@ pending rows that stay open until then.
        least over all of them. Reset and clock each get two drivers placed
        apart, one for each node pair, and their outputs join the sensitive
        pairs of the spacing measurement.
-     - The upset_dfrbp and upset_dlhq rows. Step 4 builds the upset bench,
+     - The upset_dfrbp and upset_dlhq rows. Step 5 builds the upset bench,
        and ``hardlib:spec:qcrit_dfrbp``, ``hardlib:spec:qcrit_dlhq`` and
        ``plan:bench:upset`` stay pending until they run.
    * - R4
@@ -88,7 +90,7 @@ pending rows that stay open until then.
        DONT_BUFFER_PORTS=1, GPL_TIMING_DRIVEN=0, no timing repair, and
        dont_touch on every instance and on the 1.2 V nets.
      - A block test that compares the routed instances and their masters
-       with the structural netlist. Step 5 builds it, and
+       with the structural netlist. Step 3 builds it, and
        ``plan:block:netlist_kept`` stays pending until then.
    * - R6
      - medium
@@ -101,7 +103,7 @@ pending rows that stay open until then.
        global connection for VDDL and a Metal4 stripe with Via3 onto that
        wire.
      - ``signoff routed`` and a block test that lists each VDDL pin with
-       its net. Step 5 builds them, and ``plan:block:vddl_pins`` and
+       its net. Step 3 builds them, and ``plan:block:vddl_pins`` and
        ``hardlib:routed`` stay pending until then.
    * - R7
      - medium
@@ -113,7 +115,7 @@ pending rows that stay open until then.
        sg13g2_buf_1 driving A and Y at its max_capacitance of at least
        20 fF. If the bare cell cannot meet this with a steady pin
        capacitance, Y is driven through an output buffer.
-     - The input_kick bench and the arcs check. Step 3 builds them, and
+     - The input_kick bench and the arcs check. Step 4 builds them, and
        ``hardlib:spec:input_kick_efls`` and ``hardlib:arcs`` stay pending
        until then.
    * - R8
@@ -125,7 +127,7 @@ pending rows that stay open until then.
      - The cross-check uses a short pulse (tr 1 ps, tf 5 ps), a "node
        crosses VDD/2" criterion, and C from a small-signal run of the
        extracted node with its devices.
-     - The upset measurement's own test. Step 4 builds it, and
+     - The upset measurement's own test. Step 5 builds it, and
        ``plan:check:qcrit_hand`` stays pending until then.
    * - R9
      - medium
@@ -138,6 +140,12 @@ pending rows that stay open until then.
        Make stage a per-cell target (for example
        ``make gds CELL=mvh_inv_x1``). ``plan:ci:budget`` stays pending and
        every step adds to it.
+
+A later repair changed one operator at a time in the tech, PCell and cell
+code. Eight of its nine changes that passed every test before now fail a test
+in ``tests/test_tech.py``, ``tests/test_pcells.py`` or ``tests/test_cells.py``.
+The ninth (``pcells.py`` line 221 of the landed code) cannot change a drawing
+and stands in ``signoff/pending``.
 
 Cases of the second review
 --------------------------
@@ -170,7 +178,7 @@ is built and the case is run.
        the NMOS drain of its successor (X4 wraps to X1) in both spacing
        rows. This is applied before the flip-flop is placed.
      - The spacing measurement in the spacing_dfrbp and spacing_dlhq rows.
-       Step 4 builds it, and ``review:S1`` stays pending until then.
+       Step 5 builds it, and ``review:S1`` stays pending until then.
    * - S2
      - medium
      - The upset bench does not set D. A strike on an internal clock net
@@ -179,7 +187,7 @@ is built and the case is run.
      - After each state is stored, D is set to the opposite value before
        the strike, and the master is left to settle with CLK low. The latch
        is treated the same way with GATE low.
-     - The upset_dfrbp and upset_dlhq rows. Step 4 builds the upset bench,
+     - The upset_dfrbp and upset_dlhq rows. Step 5 builds the upset bench,
        and ``review:S2`` stays pending until then.
    * - S3
      - medium
@@ -189,7 +197,7 @@ is built and the case is run.
      - The two nodes of a same-value pair (X1 and X3, or X2 and X4) get
        separate clock and reset drivers, so no single driver can write or
        reset both.
-     - The upset bench on the clock and reset nets. Step 4 builds it, and
+     - The upset bench on the clock and reset nets. Step 5 builds it, and
        ``review:S3`` stays pending until then.
    * - S4
      - medium
@@ -199,8 +207,73 @@ is built and the case is run.
      - min_capacitance is the smallest load you can connect, which is zero
        for an output that may stay open. The block fails on any output
        outside its Liberty capacitance limits.
-     - The stress bench in step 3 and the block's load check in step 5.
+     - The stress bench in step 4 and the block's load check in step 3.
        ``review:S4`` stays pending until both are built.
+
+Cases of the third review
+-------------------------
+
+A third review came when the block moved ahead of the EF-LS shifter and the
+flip-flop. It read the requirements and the changed plan and ran short
+ngspice checks on a schematic DICE latch. Its cases T1 to T3 are written into
+the plan, and none of their covering tests is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - A driver that opens the write gate of X1 acts as X1. With the latch
+       holding 1 and D at 0, a strike on clock driver a and X3 together
+       flipped it at 30 fC at tt, while each alone survived 1000 fC. The
+       pair table paired the drivers only with each other.
+     - Every net that writes, sets or resets a storage node inherits that
+       node's pairs. The pair list is generated from the schematic and
+       feeds both the spacing measurement and the pair charge.
+     - The spacing rows on the generated list and the pair-charge bench,
+       with a test that keeps driver a with X3. Step 5 builds them, and
+       ``review:T1`` stays pending until then.
+   * - T2
+     - medium
+     - A one-site gap in a row leaves ThickGateOx 0.15 um and NWell 0.07 um
+       apart (TGO.e 0.86, NW.b 0.62), and a well cut off from its tap
+       breaks LU.a.
+     - Until the central cells have routed, the block's cells are abutted
+       in rows by the project's placement script, with mvh_tap at each row
+       end and at most every 30 um. Fill cells and OpenROAD's placer come
+       at step 6.
+     - ``signoff routed`` and the precheck on the merged block GDS. Step 3
+       builds them, and ``review:T2`` stays pending until then.
+   * - T3
+     - medium
+     - A 50 ps transient step missed a 30 fC flip, and the upset, pair and
+       fault runs did not fit their budget lines.
+     - The upset step is at most 10 ps. Each pair is struck only in the
+       state and phase where both drains collect charge, at tt, in a bench
+       of its own. Measured 2-core stage times replace the estimates.
+     - The upset bench and the budget table. Step 5 builds the bench, and
+       ``review:T3`` and ``plan:ci:budget`` stay pending until then.
+
+Cell edges
+----------
+
+From step 2 an Activ area keeps half of Act.b (0.105 um) from the side
+edges of a cell. NWell, pSD and ThickGateOx reach past the side edges by what
+their enclosures of such an Activ need (0.205 um, 0.075 um and 0.165 um), so
+abutted cells merge them. mvh_inv_x1 is three sites wide (7.2576 um2 in the
+``signoff run`` of that change). mvh_tap keeps two sites. Drawn on one site
+with 0.03 um of pSD around its substrate tie, it failed Cnt.g2 in ``signoff
+run`` (a cut 0.08 um inside pSD, where 0.09 um is needed). Growing that pSD to
+0.04 um would leave 0.175 um to a neighbour's N+Activ, where pSD.d needs
+0.18 um, so the tie takes a second site.
+The Metal2 tracks of the template run through the middle of each site
+(offset 0.24 um), so a pin of one site holds a Via1 on its track.
 
 Adding a finding
 ----------------
