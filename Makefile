@@ -5,16 +5,24 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hardlib.toml
 CELLS := mvh_inv_x1 mvh_tap
 CELL ?= $(CELLS)
+CORNERS := tt ss
+CORNER ?= $(CORNERS)
+LIBRARY := mvh
+VERILOG_CORNER := tt
 STAGE := scripts/stage
 SITE := mvh_site
 
 LAYOUT_SOURCES := $(wildcard hardlib/*.py hardlib/layout/*.py) tech/template.toml tech/rules.toml tech/layers.toml
 LEF_SOURCES := hardlib/views/lef.py tech/template.toml tech/layers.toml
+CHAR_SOURCES := $(wildcard hardlib/char/*.py) tech/characterisation.toml cells/library.toml signoff/hardlib.limits.toml
+LIBERTY_SOURCES := hardlib/views/liberty.py $(wildcard hardlib/views/templates/*.j2) tech/characterisation.toml cells/library.toml $(CELLS:%=cells/%.spice)
+VERILOG_SOURCES := hardlib/views/verilog.py $(wildcard hardlib/views/templates/*.j2) cells/library.toml
 
-.PHONY: all gds lef extract views test signoff check layers clean
+.PHONY: all gds lef extract char lib verilog views test signoff check layers clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
-all: gds lef extract
+all: gds lef extract char lib verilog
 
 # Draw layouts
 gds:
@@ -40,9 +48,49 @@ extract: gds
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	$(SIGNOFF) extract $(CONFIG) $*
 
+# Characterise each cell at each corner
+char: extract
+	@$(STAGE) char $(MAKE) --no-print-directory $(foreach corner,$(CORNER),$(CELL:%=build/char/$(corner)/%.json))
+
+build/char/%.limits.json: build/extracted/%.spice $(CHAR_SOURCES)
+	$(PYTHON) -m hardlib.char limits $*
+
+# The library figures of a corner depend on every cell, so library.json is rewritten only when it changes.
+define CORNER_RULES
+build/char/$(1)/%.pins.json: build/extracted/%.spice $(CHAR_SOURCES)
+	$(PYTHON) -m hardlib.char pins --corner $(1) $$*
+
+build/char/$(1)/library.stamp: $(CELLS:%=build/char/$(1)/%.pins.json) $(CELLS:%=build/extracted/%.spice)
+	$(PYTHON) -m hardlib.char library --corner $(1)
+	touch $$@
+
+build/char/$(1)/library.json: build/char/$(1)/library.stamp ;
+
+build/char/$(1)/%.json: build/char/$(1)/library.json build/char/%.limits.json build/extracted/%.spice
+	$(PYTHON) -m hardlib.char tables --corner $(1) $$*
+
+build/lib/$(LIBRARY)_$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(CELLS:%=build/lef/%.lef) $(LIBERTY_SOURCES)
+	$(PYTHON) -m hardlib.views.liberty --corner $(1) --char build/char --lef build/lef --out build/lib
+endef
+$(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner))))
+
+# Write Liberty for each corner
+lib: char lef
+	@$(STAGE) lib $(MAKE) --no-print-directory $(CORNERS:%=build/lib/$(LIBRARY)_%.lib)
+
+# Write Verilog models with delays from the typical Liberty
+verilog: lib
+	@$(STAGE) verilog $(MAKE) --no-print-directory $(CELL:%=build/verilog/%.v)
+
+build/verilog/%.v: build/lib/$(LIBRARY)_$(VERILOG_CORNER).lib $(VERILOG_SOURCES)
+	$(PYTHON) -m hardlib.views.verilog --lib $< --out build/verilog $*
+
 # Copy built views over the committed ones
-views: lef
+views: lef lib verilog
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # Regenerate the layer table from the kit
 layers:

@@ -85,7 +85,7 @@ def test_tap_keeps_implant_spaces(tmp_path):
     row = cell.row
     activ = sorted(drawn_boxes(cell, "Activ.drawing"), key=lambda box: box.bottom)
     implant = [box for box in drawn_boxes(cell, "pSD.drawing") if box.top < TEMPLATE.psd_bottom]
-    print(f"checking the substrate tie's pSD keeps pSD.d from a neighbour and the NWell tie keeps Cnt.g1")
+    print("checking the substrate tie's pSD keeps pSD.d from a neighbour and the NWell tie keeps Cnt.g1")
     assert len(implant) == 1
     assert implant[0].left + row.side >= RULES["pSD.d"] - 1e-9
     assert activ[-1].left + RULES["Cnt.c"] - row.reach["pSD.drawing"] >= RULES["Cnt.g1"] - 1e-9

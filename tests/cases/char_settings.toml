@@ -1,0 +1,18 @@
+# Characterisation settings of the characteriser's test library, on a small grid
+
+[thresholds]
+delay_pct = 50
+slew_lower_pct = 10
+slew_upper_pct = 90
+
+[library]
+name = "test"
+max_transition_ns = 1.2
+max_capacitance_corner = "ss"
+
+[grid]
+slews = 2
+loads = 3
+
+[run]
+step_limit = 200000

@@ -1,0 +1,4 @@
+* mvh_tap
+.subckt mvh_tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ends
