@@ -10,8 +10,10 @@ These cells are built now. The areas are the figures `mvh_inv_x1.area_um2` and `
 
 | Cell | Function | Pins | Size (um) | Area (um2) |
 |---|---|---|---|---|
-| mvh_inv_x1 | Y = !A | A, Y, VDD, VSS | 1.92 by 5.04 | 9.6768 |
-| mvh_tap | NWell tie to VDD, substrate tie to VSS | VDD, VSS | 0.96 by 5.04 | 4.8384 |
+| mvh_inv_x1 | Y = !A | A, Y, VDD, VSS | 1.44 by 5.04 (3 sites) | 7.2576 |
+| mvh_tap | NWell tie to VDD, substrate tie to VSS | VDD, VSS | 0.96 by 5.04 (2 sites) | 4.8384 |
+
+cells/library.toml gives each cell's function, from which the characteriser finds the arcs and the Verilog writer builds the model. mvh_tap is a physical cell. Its Liberty entry has its area and supply pins, is marked dont_use and dont_touch, and has no arc.
 
 The cells are tapless. You place mvh_tap every 30 um in each row, which keeps every active area within the 20 um of the *SG13G2 Layout Rules* (section 7.2.2, LU.a and LU.b).
 
@@ -24,32 +26,39 @@ The row template is tech/template.toml, and every PCell and assembler reads it. 
 | Site | mvh_site, 0.48 um by 5.04 um, CLASS CORE, SYMMETRY Y |
 | Rails | VSS at the bottom edge and VDD at the top edge, Metal1, 0.48 um wide, centred on the edge |
 | Metal1 tracks | horizontal, every 0.42 um from the bottom edge |
-| Metal2 tracks | vertical, every 0.48 um from the left edge |
+| Metal2 tracks | vertical, every 0.48 um, through the middle of each site (0.24 um from the left edge) |
 | NWell and pSD | from 2.10 um above the bottom edge to the top edge |
-| ThickGateOx, DigiBnd, prBoundary | the whole cell box |
+| DigiBnd, prBoundary | the whole cell box |
+| ThickGateOx | the whole cell height |
+| Side margin | every Activ at least 0.105 um (half of Act.b) from the left and right edges |
+| Reach past the side edges | NWell 0.205 um, ThickGateOx 0.165 um, pSD 0.075 um |
 | Gate length | 0.45 um for both device kinds |
 
 Rows abut and flip on the shared rails. The rows do not abut sg13g2_stdcell, so the library has a site of its own.
 
+NWell, pSD and ThickGateOx reach past a cell's side edges by what their enclosures of an Activ at the side margin need (NW.c1, pSD.c and TGO.a), so the layers of abutted cells merge. A row must therefore have no gap. A one-site gap would leave ThickGateOx 0.15 um apart (TGO.e asks for 0.86 um) and NWell 0.07 um apart (NW.b asks for 0.62 um). Each signal pin covers a Metal2 track with room for a Via1 and its enclosure.
+
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with the packages in requirements.txt, GNU Make, and the machine's `signoff` command. `signoff` is the library's sign-off: it runs the kit's DRC deck, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with the packages in requirements.txt, GNU Make, ngspice 45, Icarus Verilog, OpenSTA (`sta`), Yosys, and the machine's `signoff` command. `signoff` is the library's sign-off: it runs the kit's DRC deck, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ## Build
 
 You set up a fresh machine with two commands:
 
 ```
-make          # draw every cell, write its LEF and extract its netlist
+make          # draw every cell, write its LEF, extract it, characterise it, write Liberty and Verilog
 make check    # the same, then the tests and signoff run signoff/hardlib.toml
 ```
 
-Every step has a target for one cell, so you can rebuild a single cell:
+Every step has a target for one cell, and characterisation also for one corner, so you can rebuild a single cell:
 
 ```
 make gds CELL=mvh_inv_x1
 make lef CELL=mvh_inv_x1
 make extract CELL=mvh_inv_x1
+make char CELL=mvh_inv_x1 CORNER=ss
+make verilog CELL=mvh_inv_x1
 ```
 
 | Output | Written by |
@@ -57,24 +66,93 @@ make extract CELL=mvh_inv_x1
 | build/gds/NAME.gds | hardlib/layout/cells.py |
 | build/lef/NAME.lef, build/lef/mvh_site.lef | hardlib/views/lef.py |
 | build/extracted/NAME.spice | `signoff extract` |
+| build/char/CORNER/NAME.pins.json, library.json, NAME.json and build/char/NAME.limits.json | hardlib/char |
+| build/lib/mvh_tt.lib, build/lib/mvh_ss.lib | hardlib/views/liberty.py |
+| build/verilog/NAME.v | hardlib/views/verilog.py |
 | build/signoff/hardlib/report.json | `signoff run` |
 
-The committed LEF files in lef/ must equal the built ones, which `signoff run` checks. After a change to a layout, run `make views` and commit lef/.
+The committed views in lef/, lib/ and verilog/ must equal the built ones, which `signoff run` checks. After a change to a layout or to characterisation, run `make views` and commit the three folders.
 
 Each Make stage prints its wall time as `stage NAME: SECONDS s`. CI runs `bash .ci/run`, which installs the Python packages, runs `make check` and prints signoff/pending.
 
+## Characterisation
+
+The characteriser simulates the netlist that `signoff extract` writes, with the kit's cornerMOShv, cornerRES and cornerCAP sections of each corner in signoff/hardlib.limits.toml. tech/characterisation.toml holds its settings.
+
+| Corner | MOS | RES, CAP | VDD | Temperature | Liberty |
+|---|---|---|---|---|---|
+| tt | mos_tt | typ | 3.3 V | 25 C | lib/mvh_tt.lib |
+| ss | mos_ss | wcs | 3.0 V | 125 C | lib/mvh_ss.lib |
+
+| Item | Value |
+|---|---|
+| Delay | input at 50% of its swing to output at 50% of its swing |
+| Slew | 10% to 90% of the swing |
+| Input edge | a straight ramp from rail to rail, lasting the slew divided by 0.8 |
+| Load | a capacitor from the output to VSS |
+| max_transition | 1.2 ns, as the kit's 3.3 V IO library states with the same thresholds |
+| Tables | 5 input slews by 5 loads for cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power |
+| Slew index | geometric from the library's fastest output edge to max_transition |
+| Load index | geometric from min_capacitance to max_capacitance |
+| min_capacitance | the least input pin capacitance of the library at that corner, the least load you can connect |
+| max_capacitance | the load at which the output slew, driven at max_transition, reaches max_transition at ss, taking the smaller of the rising and falling output |
+| Fastest output edge | the output slew that reproduces itself through the library's fastest arc at min_capacitance, from a 10 ps start in 5 steps |
+| Pin capacitance | charge drawn from the input source over the swing, at a 50 ps edge |
+| Internal energy | VDD times the charge drawn from VDD over each output edge, less the load's C V2 on the rising edge |
+| Leakage | power from the supplies in each input state, at a DC operating point |
+
+Each simulation is a deck in a folder of its own under build/char/CORNER/NAME/. The run pool starts one ngspice process with one thread for each core that the build may use, so `taskset -c 0,1` gives two workers. A transient that has not ended after 200,000 accepted time points is stopped by ngspice's `stop after` and fails. A run that exits with an error, logs an ngspice error, or leaves a result file with a line the parser does not know stops the build with the name of its deck.
+
+The library figures of a corner (min_capacitance, the fastest edge and the slew index) depend on every cell, so build/char/CORNER/library.json is rewritten only when they change. A change to one cell then recharacterises only that cell.
+
+The Verilog models use one Liberty entry for every delay: corner tt, slew index 2 and load index 0 (the middle input slew into the least load). Each specify path names its entry in a comment. With `USE_POWER_PINS` defined, each model also has VDD and VSS ports.
+
+These figures of mvh_inv_x1 come from the characterisation in the CI runs listed under Build times. The delays are the table entries at slew index 2 and load index 2.
+
+| Figure | tt | ss |
+|---|---|---|
+| Pin capacitance of A | 5.87 fF | 5.62 fF |
+| min_capacitance of Y | 5.87 fF | 5.62 fF |
+| max_capacitance of Y | 77.5 fF | 77.5 fF |
+| Fastest output edge | 50.0 ps | 71.6 ps |
+| Delay A to Y rising, falling | 168.3 ps, 131.4 ps | 233.2 ps, 184.9 ps |
+| Leakage, mean of both states | 0.55 pW | 66.6 pW |
+
+The rising output limits max_capacitance (77.5 fF, against 117.4 fF for the falling output).
+
+tests/test_crosscheck.py compares the figures that `signoff run` does not simulate again with a second simulation or with the tables. It drives max_capacitance in a deck of its own at ss and measures the rising slew against max_transition, and it checks that the fastest edge starts the slew index and that each Verilog delay is the Liberty entry it names.
+
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of the tree just before this table was added, one on the 8-core development machine and one limited to two of its cores with `taskset -c 0,1`. The stages that later steps add (characterisation, benches and study, block, faults) are not built yet.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit df8cc0d, one on the 8-core development machine and one limited to two of its cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN` and exit code 0. The stages that later steps add (block, benches and study, faults) are not built yet.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| gds | 0.7 | 0.6 |
-| lef | 1.0 | 0.8 |
-| extract | 3.0 | 3.0 |
-| test | 1.2 | 1.2 |
-| signoff | 12.0 | 23.6 |
-| whole .ci/run | 19.2 | 30.4 |
+| gds | 0.5 | 0.5 |
+| lef | 0.7 | 0.7 |
+| extract | 2.5 | 2.6 |
+| char | 8.9 | 10.7 |
+| lib | 0.7 | 0.7 |
+| verilog | 0.6 | 0.7 |
+| test | 16.1 | 18.9 |
+| signoff | 9.1 | 22.8 |
+| whole .ci/run | 41 | 58 |
+
+Characterisation of the two cells takes about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in these runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
+
+The thirteen cells of the plan are projected from these costs. A deck of five 48-device inverter chains (about the size of the DICE flip-flop) took 19.3 s in one ngspice run on this machine, against 0.45 s for the deck of five inverters. The projection scales the cost of a run between these two by the cell's device count (about 24 devices for the latch). It takes 5 runs for each delay arc, 54 runs of one instance for each 3 by 3 constraint table (one stepped transient and five bisection steps for each point), and both corners. The lines for the physical cells and the per-cell phases are estimates, not scaled runs.
+
+| Cells | Delay arcs | Constraint tables | ngspice (s) |
+|---|---|---|---|
+| mvh_inv_x1, mvh_inv_x4, mvh_buf_x2 | 3 | 0 | 20 |
+| mvh_lsdcvs_x1, mvh_lspuri_x1, mvh_lsefls_x1 | 3 | 0 | 30 |
+| mvh_dlhq_dice_x1 | 2 | 2 | 780 |
+| mvh_dfrbp_dice_x1 | 4 | 4 | 2,490 |
+| mvh_tap, mvh_tiehi, mvh_tielo, mvh_fill1, mvh_fill2 | 0 | 0 | 10 |
+| pins, library figures and max_capacitance of every cell | | | 300 |
+| total | 12 | 6 | about 3,600 |
+
+That is about 30 minutes on two cores, over the 25 minutes that the plan allows for characterisation. The constraint tables of the flip-flop carry most of it, so the first levers are fewer bisection steps and a 2 by 2 or 3 by 2 constraint grid where the arcs check still passes.
 
 ## Open items
 
@@ -84,11 +162,13 @@ signoff/pending lists every figure that is not met yet and every cell, bench, st
 
 | Folder | Contents |
 |---|---|
-| tech/ | row template, rule table, layer table |
-| cells/ | one hand-written schematic per cell |
+| tech/ | row template, rule table, layer table, characterisation settings |
+| cells/ | one hand-written schematic per cell, and library.toml with each cell's function |
 | hardlib/layout/ | PCells and cell assemblers |
-| hardlib/views/ | LEF writer |
-| lef/ | committed LEF abstracts |
+| hardlib/char/ | bench writer, ngspice run pool, measurements and characterisation phases |
+| hardlib/views/ | LEF, Liberty and Verilog writers, with the jinja2 templates in templates/ |
+| hardlib/logic.py | reader of Liberty functions, shared by the characteriser and the view writers |
+| lef/, lib/, verilog/ | committed LEF abstracts, Liberty files and Verilog models |
 | signoff/ | sign-off configuration, the locked specification, the pending list |
-| tests/ | pytest tests and their inputs |
+| tests/ | pytest tests, and their inputs in tests/cases/ |
 | doc/ | review table |
