@@ -98,7 +98,7 @@ def template_with_wells(tmp_path, nwell_bottom, psd_bottom):
 
 def psd_raise(rules):
     """A pSD rise above the NWell boundary that leaves NW.d1 and NW.f1 as the binding limits below it."""
-    grow = Tie(rules, "substrate", 1.0, 1.0).implant_grow
+    grow = Tie.substrate_implant(rules)
     return round(max(rules["pSD.j1"] - rules["NW.d1"], rules["pSD.b"] + grow - rules["NW.f1"]) + 0.01, 6)
 
 

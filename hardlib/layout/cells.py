@@ -177,7 +177,7 @@ def tap(template, rules, layers):
     tie_width = round(rules["Cnt.a"] + 2 * rules["Cnt.c"], 6)
 
     # Keep the substrate tie's pSD at pSD.d from a neighbour's NMOS, and the NWell tie's cuts at Cnt.g1 from its pSD
-    grow = Tie(rules, "substrate", tie_width, tie_width * 2).implant_grow
+    grow = Tie.substrate_implant(rules)
     margin = max(row.side, round(rules["pSD.d"] + grow - row.side, 6),
                  round(rules["Cnt.g1"] + row.reach["pSD.drawing"] - rules["Cnt.c"], 6))
     cell = Cell("mvh_tap", row.width_for(round(tie_width + 2 * (margin - row.side), 6)), row, layers)

@@ -242,13 +242,14 @@ class Tie:
         self.width = width
         self.height = height
 
+    @staticmethod
+    def substrate_implant(rules):
+        """pSD past the Activ of a substrate tie, enough for pSD.c1 and for Cnt.g2 on a cut at Cnt.c."""
+        return round(max(rules["pSD.c1"], rules["Cnt.g2"] - rules["Cnt.c"]), 6)
+
     @property
     def implant_grow(self):
-        """pSD past the Activ of a substrate tie, enough for pSD.c1 and for Cnt.g2 on a cut at Cnt.c."""
-        rules = self.rules
-        if self.kind != "substrate":
-            return 0.0
-        return round(max(rules["pSD.c1"], rules["Cnt.g2"] - rules["Cnt.c"]), 6)
+        return self.substrate_implant(self.rules) if self.kind == "substrate" else 0.0
 
     def draw(self, drawing, x0, y0):
         rules = self.rules
