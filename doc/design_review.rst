@@ -77,9 +77,12 @@ the pending rows that stay open until then.
        1000 fC and bisects only the nets that flip, the pair charge runs at
        tt only, and each fault has a narrow build target.
      - The stage times printed by CI, which replace the 2-core estimates in
-       the budget table. Step 1 already prints the wall time of every Make
-       stage. The table is not measured yet, so ``plan:ci:budget`` stays
-       pending and every step adds to it.
+       the budget table. Every Make stage prints its wall time, and the
+       README's Build times section holds the 2-core and 8-core times of the
+       stages built in step 2, with a projection of characterisation for
+       the thirteen cells of the plan. The block, benches and faults are
+       not measured yet, so ``plan:ci:budget`` stays pending and every step
+       adds to it.
    * - R5
      - high
      - The stock ORFS flow buffers every input port with mvh_buf_x2, and a
@@ -136,10 +139,11 @@ the pending rows that stay open until then.
        13,000 core-seconds.
      - Every Make stage has a target for one cell, so a fault rebuilds only
        the cell it touches. The budget table has a line for the faults.
-     - The budget table from the CI stage times. Step 1 already gives every
-       Make stage a per-cell target (for example
-       ``make gds CELL=mvh_inv_x1``). ``plan:ci:budget`` stays pending and
-       every step adds to it.
+     - The budget table from the CI stage times. Every Make stage has a
+       per-cell target (for example ``make char CELL=mvh_inv_x1
+       CORNER=ss``), and the library figures of a corner are rewritten only
+       when they change, so a change to one cell recharacterises that cell
+       alone. ``plan:ci:budget`` stays pending and every step adds to it.
 
 A later repair changed one operator at a time in the tech, PCell and cell
 code. Eight of its nine changes that passed every test before now fail a test
