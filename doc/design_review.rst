@@ -143,7 +143,8 @@ the pending rows that stay open until then.
        per-cell target (for example ``make char CELL=mvh_inv_x1
        CORNER=ss``), and the library figures of a corner are rewritten only
        when they change, so a change to one cell recharacterises that cell
-       alone. ``plan:ci:budget`` stays pending and every step adds to it.
+       alone unless it moves a library figure. ``plan:ci:budget`` stays
+       pending and every step adds to it.
 
 A later repair changed one operator at a time in the tech, PCell and cell
 code. Eight of its nine changes that passed every test before now fail a test

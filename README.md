@@ -103,7 +103,7 @@ The characteriser simulates the netlist that `signoff extract` writes, with the 
 
 Each simulation is a deck in a folder of its own under build/char/CORNER/NAME/. The run pool starts one ngspice process with one thread for each core that the build may use, so `taskset -c 0,1` gives two workers. A transient that has not ended after 200,000 accepted time points is stopped by ngspice's `stop after` and fails. A run that exits with an error, logs an ngspice error, or leaves a result file with a line the parser does not know stops the build with the name of its deck.
 
-The library figures of a corner (min_capacitance, the fastest edge and the slew index) depend on every cell, so build/char/CORNER/library.json is rewritten only when they change. A change to one cell then recharacterises only that cell.
+The library figures of a corner (min_capacitance, the fastest edge and the slew index) depend on every cell, so build/char/CORNER/library.json is rewritten only when they change. A change to one cell then recharacterises only that cell, unless it moves one of those figures.
 
 The Verilog models use one Liberty entry for every delay: corner tt, slew index 2 and load index 0 (the middle input slew into the least load). Each specify path names its entry in a comment. With `USE_POWER_PINS` defined, each model also has VDD and VSS ports.
 
