@@ -11,7 +11,7 @@ from hardlib import tech
 
 ROOT = tech.ROOT
 NETLIST = ROOT / "build" / "extracted" / "mvh_inv_x1.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 
 
 def liberty_text(corner):
@@ -46,6 +46,7 @@ def table(block, kind):
 def slews_at(tmp_path, load_pf, corner):
     """Rising and falling output slew (ns) of mvh_inv_x1 at ss, driven by max_transition ramps."""
     assert NETLIST.is_file(), f"{NETLIST} is missing: run make first"
+    assert KIT.is_dir(), f"PDK_ROOT holds no ihp-sg13g2 kit ({KIT})"
     vdd, temp = corner["vdd"], corner["temp"]
     ramp = corner["max_transition"] / 0.8
     models = KIT / "libs.tech" / "ngspice" / "models"
