@@ -36,7 +36,7 @@ The row template is tech/template.toml, and every PCell and assembler reads it. 
 
 Rows abut and flip on the shared rails. The rows do not abut sg13g2_stdcell, so the library has a site of its own.
 
-NWell, pSD and ThickGateOx reach past a cell's side edges by what their enclosures of an Activ at the side margin need (NW.c1, pSD.c and TGO.a), so the layers of abutted cells merge. A row must therefore have no gap. A one-site gap would leave ThickGateOx 0.15 um apart (TGO.e asks for 0.86 um) and NWell 0.07 um apart (NW.b asks for 0.62 um). Each signal pin covers a Metal2 track with room for a Via1 and its enclosure.
+NWell, pSD and ThickGateOx reach past a cell's side edges by what their enclosures of an Activ at the side margin need (NW.c1, pSD.c and TGO.a), so the layers of abutted cells merge. A row must therefore have no gap (finding T2 of the design review). A one-site gap would leave ThickGateOx 0.15 um apart (TGO.e asks for 0.86 um) and NWell 0.07 um apart (NW.b asks for 0.62 um). Each signal pin covers a Metal2 track with room for a Via1 and its enclosure.
 
 ## Tools
 
