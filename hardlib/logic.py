@@ -3,7 +3,7 @@
 import itertools
 import re
 
-from hardlib.tech import TechError
+from hardlib.tech import TechError, read_toml
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|([!'&*|+^()]))")
 
@@ -168,3 +168,40 @@ def unateness(tree, pin, names):
     if falling:
         return "negative_unate"
     return None
+
+
+# Cell functions of the library
+
+# supply maps a signal pin to the supply port its swing follows, such as a shifter input on VDDL
+CELL_KEYS = ("function", "kind", "may_stay_open", "supply")
+KINDS = ("logic", "tap")
+
+
+def read_cells(path):
+    """Entries of cells/library.toml in file order, each with its functions parsed into trees."""
+    table = read_toml(path).get("cell")
+    if not isinstance(table, dict) or not table:
+        raise FunctionError(f"{path}: no [cell.NAME] tables")
+    cells = {}
+    for name, entry in table.items():
+        where = f"{path} cell {name}"
+        if not isinstance(entry, dict):
+            raise FunctionError(f"{where}: not a table")
+        unknown = sorted(set(entry) - set(CELL_KEYS))
+        if unknown:
+            raise FunctionError(f"{where}: unknown keys {', '.join(unknown)}")
+        kind = entry.get("kind", "logic")
+        if kind not in KINDS:
+            raise FunctionError(f"{where}: kind must be one of {', '.join(KINDS)}, found {kind!r}")
+        functions = entry.get("function", {})
+        if not isinstance(functions, dict) or not all(isinstance(text, str) for text in functions.values()):
+            raise FunctionError(f"{where}: function must be a table of output = expression")
+        if (kind == "logic") != bool(functions):
+            raise FunctionError(f"{where}: a logic cell needs a function and a tap cell has none")
+        may_stay_open, supply = entry.get("may_stay_open", []), entry.get("supply", {})
+        if not isinstance(may_stay_open, list) or not isinstance(supply, dict):
+            raise FunctionError(f"{where}: may_stay_open must be a list and supply a table")
+        cells[name] = {"kind": kind, "function": dict(functions),
+                       "trees": {output: parse(text, f"{where} function {output}") for output, text in functions.items()},
+                       "may_stay_open": list(may_stay_open), "supply": dict(supply)}
+    return cells

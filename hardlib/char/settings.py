@@ -6,6 +6,7 @@ from pathlib import Path
 
 from hardlib import tech
 from hardlib.char import CharError, logic
+from hardlib.logic import FunctionError, read_cells
 
 SETTINGS = tech.TECH / "characterisation.toml"
 LIBRARY = tech.ROOT / "cells" / "library.toml"
@@ -13,9 +14,6 @@ LIMITS = tech.ROOT / "signoff" / "hardlib.limits.toml"
 
 CORNER_KEYS = {"name": str, "process": str, "vdd": (int, float), "temp": (int, float),
                "res": str, "cap": str, "hbt": str, "params": dict}
-# supply maps a signal pin to the supply port its swing follows, such as a shifter input on VDDL
-CELL_KEYS = {"function", "kind", "may_stay_open", "supply"}
-KINDS = ("logic", "tap")
 GROUNDS = re.compile(r"VSS|GND", re.I)
 
 
@@ -188,15 +186,10 @@ def read_ports(path, name):
 
 
 def load_library(path=LIBRARY):
-    path = Path(path)
-    table = tech.read_toml(path).get("cell")
-    if not isinstance(table, dict) or not table:
-        raise CharError(f"{path}: no [cell.NAME] tables")
-    for name, entry in table.items():
-        if not isinstance(entry, dict):
-            raise CharError(f"{path}: cell {name} is not a table")
-        check_keys(entry, CELL_KEYS, f"{path} cell {name}")
-    return table
+    try:
+        return read_cells(Path(path))
+    except FunctionError as error:
+        raise CharError(str(error)) from None
 
 
 def load_cell(name, netlists, path=LIBRARY, library=None):
@@ -205,20 +198,9 @@ def load_cell(name, netlists, path=LIBRARY, library=None):
     if name not in library:
         raise CharError(f"{path}: no cell {name}")
     entry, where = library[name], f"{path} cell {name}"
-    kind = entry.get("kind", "logic")
-    if kind not in KINDS:
-        raise CharError(f"{where}: kind must be one of {', '.join(KINDS)}, found {kind!r}")
+    kind, functions, parsed = entry["kind"], entry["function"], entry["trees"]
     netlist = Path(netlists) / f"{name}.spice"
     ports = read_ports(netlist, name)
-
-    functions = entry.get("function", {})
-    if not isinstance(functions, dict) or not all(isinstance(text, str) for text in functions.values()):
-        raise CharError(f"{where}: function must be a table of output = expression")
-    if kind == "logic" and not functions:
-        raise CharError(f"{where}: a logic cell needs a function")
-    if kind == "tap" and functions:
-        raise CharError(f"{where}: a tap cell has no function")
-    parsed = {output: logic.parse(text, f"{where} function {output}") for output, text in functions.items()}
 
     outputs = tuple(port for port in ports if port in functions)
     used = {variable for expression in parsed.values() for variable in logic.variables(expression)}
@@ -230,10 +212,10 @@ def load_cell(name, netlists, path=LIBRARY, library=None):
         raise CharError(f"{where}: an output appears in a function, which needs a sequential model")
     supplies = tuple(port for port in ports if port not in inputs and port not in outputs)
 
-    may_stay_open = tuple(entry.get("may_stay_open", ()))
+    may_stay_open = tuple(entry["may_stay_open"])
     if any(pin not in outputs for pin in may_stay_open):
         raise CharError(f"{where}: may_stay_open names a pin that is no output")
-    supply_of = dict(entry.get("supply", {}))
+    supply_of = dict(entry["supply"])
     if any(pin not in inputs + outputs or port not in supplies for pin, port in supply_of.items()):
         raise CharError(f"{where}: supply maps a signal pin to one of the cell's supply ports")
     return Cell(name, kind, netlist, ports, supplies, inputs, outputs, dict(functions), parsed, may_stay_open, supply_of)

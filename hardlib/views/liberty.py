@@ -12,7 +12,8 @@ from pathlib import Path
 import jinja2
 
 from hardlib import tech
-from hardlib.logic import equivalent, parse as parse_function, support, unateness, variables
+from hardlib.char import settings as char_settings
+from hardlib.logic import equivalent, parse as parse_function, read_cells, support, unateness, variables
 from hardlib.views.lef import LefError, read_pininfo
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -251,45 +252,15 @@ def read_liberty(path):
 # Read the writer's inputs
 
 def load_settings(path=SETTINGS_FILE):
-    data = tech.read_toml(path)
-    library, grid = data.get("library"), data.get("grid")
-    if not isinstance(library, dict) or not isinstance(grid, dict):
-        raise LibertyError(f"{path}: needs tables [library] and [grid]")
-    prefix = tech.text(library, "name", f"{path} [library]")
-    sizes = []
-    for key in ("slews", "loads"):
-        value = grid.get(key)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise LibertyError(f"{path} [grid]: '{key}' must be a positive whole number, found {value!r}")
-        sizes.append(value)
-    return prefix, tuple(sizes)
+    """Library name prefix and (slews, loads) of the table grid."""
+    settings = char_settings.load_settings(path)
+    return settings.name, (settings.slews, settings.loads)
 
 
 def load_cells(path=LIBRARY_FILE):
-    """Cells of the library in file order: {name: {"kind", "function": {output: tree}, "text"}}."""
-    data = tech.read_toml(path)
-    table = data.get("cell")
-    if not isinstance(table, dict) or not table:
-        raise LibertyError(f"{path}: no [cell.NAME] tables")
-    cells = {}
-    for name, entry in table.items():
-        where = f"{path} cell {name}"
-        if not isinstance(entry, dict):
-            raise LibertyError(f"{where}: not a table")
-        unknown = set(entry) - {"kind", "function", "may_stay_open"}
-        if unknown:
-            raise LibertyError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
-        kind = entry.get("kind", "logic")
-        if kind not in ("logic", "tap"):
-            raise LibertyError(f"{where}: kind must be logic or tap, found {kind!r}")
-        functions = entry.get("function", {})
-        if not isinstance(functions, dict) or (kind == "logic") != bool(functions):
-            raise LibertyError(f"{where}: a logic cell needs a function table and a tap cell has none")
-        cells[name] = {"kind": kind, "source": str(path),
-                       "text": dict(functions),
-                       "function": {output: parse_function(text, f"{where} output {output}")
-                                    for output, text in functions.items()}}
-    return cells
+    """Cells of the library in file order: {name: {"kind", "function": {output: tree}, "text", "source"}}."""
+    return {name: {"kind": entry["kind"], "source": str(path), "text": entry["function"], "function": entry["trees"]}
+            for name, entry in read_cells(path).items()}
 
 
 def lef_area(path, name):
