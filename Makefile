@@ -18,7 +18,13 @@ CHAR_SOURCES := $(wildcard hardlib/char/*.py) tech/characterisation.toml cells/l
 LIBERTY_SOURCES := hardlib/views/liberty.py $(wildcard hardlib/views/templates/*.j2) tech/characterisation.toml cells/library.toml $(CELLS:%=cells/%.spice)
 VERILOG_SOURCES := hardlib/views/verilog.py $(wildcard hardlib/views/templates/*.j2) cells/library.toml
 
-.PHONY: all gds lef extract char lib verilog views test signoff check layers clean
+BLOCK := housekeeping
+BLOCK_DIR := build/block
+BLOCK_SOURCES := block/$(BLOCK).v block/$(BLOCK).sdc $(wildcard block/platform/*.tcl) block/flow/common.tcl
+OPENROAD ?= openroad
+THREADS ?= $(shell nproc)
+
+.PHONY: all gds lef extract char lib verilog views block block-check precheck test signoff check layers clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -92,6 +98,48 @@ views: lef lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# Place and route the housekeeping block, then merge the cells into its GDS
+block: gds lef lib
+	@$(STAGE) block $(MAKE) --no-print-directory $(BLOCK_DIR)/block.gds $(BLOCK_DIR)/block.png
+
+# Check that the routed block keeps the netlist and the Liberty load and slew limits
+block-check: block
+	@$(STAGE) kept $(PYTHON) -m hardlib.block.netlist --verilog block/$(BLOCK).v --top $(BLOCK) --def $(BLOCK_DIR)/5_final.def
+	@$(STAGE) limits $(MAKE) --no-print-directory $(CORNERS:%=block-limits-%)
+
+block-limits-%:
+	$(PYTHON) -m hardlib.block.limits --corner $* --lib build/lib/$(LIBRARY)_$*.lib --verilog $(BLOCK_DIR)/5_final.v \
+	    --spef $(BLOCK_DIR)/5_final.$*.spef --sdc block/$(BLOCK).sdc --top $(BLOCK)
+
+# Run the kit's precheck on the merged GDS
+precheck: block
+	@$(STAGE) precheck $(PYTHON) -m hardlib.block.precheck --gds $(BLOCK_DIR)/block.gds --top $(BLOCK) \
+	    --work $(BLOCK_DIR)/precheck --report $(BLOCK_DIR)/precheck.md
+
+$(BLOCK_DIR)/block.gds: $(BLOCK_DIR)/5_final.odb block/flow/gds.py $(CELLS:%=build/gds/%.gds)
+	$(PYTHON) block/flow/gds.py --def $(BLOCK_DIR)/5_final.def --top $(BLOCK) --lef build/lef/$(SITE).lef \
+	    $(CELLS:%=build/lef/%.lef) --gds build/gds --flow-out $(BLOCK_DIR)/5_final.gds --out $@
+
+$(BLOCK_DIR)/block.png: $(BLOCK_DIR)/block.gds block/flow/picture.py
+	$(PYTHON) block/flow/picture.py --gds $< --out $@
+
+$(BLOCK_DIR)/rows.tcl: block/rows.toml block/$(BLOCK).v tech/template.toml hardlib/block/rows.py $(CELLS:%=build/lef/%.lef)
+	$(PYTHON) -m hardlib.block.rows --rows $< --verilog block/$(BLOCK).v --top $(BLOCK) --lef build/lef --out $@
+
+# Each step reads the database of the step before it and writes its own.
+$(BLOCK_DIR)/1_floorplan.odb: $(BLOCK_DIR)/rows.tcl
+$(BLOCK_DIR)/2_place.odb: $(BLOCK_DIR)/1_floorplan.odb
+$(BLOCK_DIR)/3_pdn.odb: $(BLOCK_DIR)/2_place.odb
+$(BLOCK_DIR)/4_route.odb: $(BLOCK_DIR)/3_pdn.odb
+$(BLOCK_DIR)/5_final.odb: $(BLOCK_DIR)/4_route.odb
+
+$(BLOCK_DIR)/%.odb: block/flow/%.tcl $(BLOCK_SOURCES) $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef build/lib/$(LIBRARY)_tt.lib
+	BLOCK_OUT=$(BLOCK_DIR) BLOCK_ROWS=$(BLOCK_DIR)/rows.tcl BLOCK_CELLS="$(CELLS)" \
+	BLOCK_VERILOG=block/$(BLOCK).v BLOCK_SDC=block/$(BLOCK).sdc BLOCK_TOP=$(BLOCK) BLOCK_THREADS=$(THREADS) \
+	LEF_DIR=build/lef LIB_DIR=build/lib BLOCK_LIB=$(LIBRARY)_tt.lib \
+	$(OPENROAD) -no_init -no_splash -exit $< > $(BLOCK_DIR)/$*.log 2>&1 || { tail -n 40 $(BLOCK_DIR)/$*.log; exit 1; }
+	@grep -E '^(floorplan|route|flow):' $(BLOCK_DIR)/$*.log || true
+
 # Regenerate the layer table from the kit
 layers:
 	$(PYTHON) -m hardlib.tech --out tech/layers.toml
@@ -102,8 +150,9 @@ test:
 signoff: all
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
 
-check: all
+check: all block
 	@$(STAGE) test $(PYTHON) -m pytest -v tests
+	@$(MAKE) --no-print-directory block-check precheck
 	@$(STAGE) signoff $(SIGNOFF) run $(CONFIG)
 
 clean:

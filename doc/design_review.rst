@@ -9,15 +9,16 @@ Findings of the first review
 ----------------------------
 
 Findings R1 to R9 come from "Design review of the architecture", and each
-fix is written into the plan ("multivolt-hardlib architecture"). None of the
-covering tests or runs is built yet. The project is at step 2 of the plan's
-Order of work. Step 1 took the row template, the PCells, mvh_inv_x1 and
-mvh_tap through these checks of ``signoff run``: ``drc``, ``lvs``, ``pex``,
-``lef``, ``abutment``, ``original`` and ``lock``. Step 2 adds the cell-edge
-margins, the characteriser, Liberty at tt and ss and the Verilog models,
-through ``logic``, ``liberty``, ``arcs`` and ``rebuilt``. The last column
-gives the step of the Order of work that builds the covering test or run and
-the pending rows that stay open until then.
+fix is written into the plan ("multivolt-hardlib architecture"). The project
+is at step 3 of the plan's Order of work. Step 1 took the row template, the
+PCells, mvh_inv_x1 and mvh_tap through these checks of ``signoff run``:
+``drc``, ``lvs``, ``pex``, ``lef``, ``abutment``, ``original`` and ``lock``.
+Step 2 added the cell-edge margins, the characteriser, Liberty at tt and ss
+and the Verilog models, through ``logic``, ``liberty``, ``arcs`` and
+``rebuilt``. Step 3 adds the housekeeping block, routed by OpenROAD, through
+``routed`` and the kit's precheck. The last column gives the test or run that
+covers each finding, or the step of the Order of work that builds it and the
+pending rows that stay open until then.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +93,15 @@ the pending rows that stay open until then.
      - The block's flow keeps the structural netlist with
        DONT_BUFFER_PORTS=1, GPL_TIMING_DRIVEN=0, no timing repair, and
        dont_touch on every instance and on the 1.2 V nets.
-     - A block test that compares the routed instances and their masters
-       with the structural netlist. Step 3 builds it, and
-       ``plan:block:netlist_kept`` stays pending until then.
+     - The project's flow in block/flow runs OpenROAD's own commands and
+       has no buffering, repair or timing-driven step to turn off. Its
+       placement step sets dont_touch on every instance and every signal
+       net, which covers the 1.2 V nets when the shifters join.
+       ``hardlib/block/netlist.py`` compares the routed DEF with
+       block/housekeeping.v in every CI run (stage ``kept``) and fails on an
+       added, removed or swapped instance or a rewired pin, leaving out only
+       the taps that the placement adds. Its cases are in
+       ``tests/test_block_netlist.py``.
    * - R6
      - medium
      - Nothing in the stock flow connects VDDL, because pdngen, the detailed
@@ -212,8 +219,13 @@ is built and the case is run.
      - min_capacitance is the smallest load you can connect, which is zero
        for an output that may stay open. The block fails on any output
        outside its Liberty capacitance limits.
-     - The stress bench in step 4 and the block's load check in step 3.
-       ``review:S4`` stays pending until both are built.
+     - The block's load check, ``hardlib/block/limits.py``, runs OpenSTA on
+       the routed block with its OpenRCX parasitics at tt and ss in every CI
+       run (stage ``limits``). It fails on any output load outside
+       min_capacitance or max_capacitance and any input slew past
+       max_transition, with its cases in ``tests/test_block_limits.py``. The
+       stress bench comes in step 4, and ``review:S4`` stays pending until
+       then.
 
 Cases of the third review
 -------------------------
@@ -253,8 +265,11 @@ the plan, and none of their covering tests is built yet.
        in rows by the project's placement script, with mvh_tap at each row
        end and at most every 30 um. Fill cells and OpenROAD's placer come
        at step 6.
-     - ``signoff routed`` and the precheck on the merged block GDS. Step 3
-       builds them, and ``review:T2`` stays pending until then.
+     - ``hardlib/block/rows.py`` refuses rows of unequal width, a row that
+       does not start and end with mvh_tap, and taps more than 30 um apart,
+       with its cases in ``tests/test_block_rows.py``. The abutted block
+       passes ``signoff routed`` and the kit's precheck, where only the
+       global density rules stay open (see Housekeeping block below).
    * - T3
      - medium
      - A 50 ps transient step missed a 30 fC flip, and the upset, pair and
@@ -279,6 +294,24 @@ run`` (a cut 0.08 um inside pSD, where 0.09 um is needed). Growing that pSD to
 0.18 um, so the tie takes a second site.
 The Metal2 tracks of the template run through the middle of each site
 (offset 0.24 um), so a pin of one site holds a Via1 on its track.
+
+Housekeeping block
+------------------
+
+Step 3 routes the block with the two cells that exist. Two hazards of the
+tools showed up on the way, and the flow works round both without changing a
+rule or the design.
+
+* OpenROAD's ``extract_parasitics`` rewrites the routed wires and drops the
+  small Metal2 patches that the detailed router adds for M2.d (minimum area
+  0.144 um2). A database written after extraction gave 18 M2.d errors in
+  ``signoff routed``. The final step therefore writes the DEF, the netlist
+  and the database before it extracts the parasitics.
+* The kit's filler.py fills only inside a seal ring. The precheck places the
+  merged block in the kit's seal ring (sealring.py) before it fills. The
+  ring's hole is 27% of a tile this small, so the global density rules
+  (AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c) cannot pass. Each stands in
+  ``signoff/pending`` with its figure, and doc/precheck.md gives the run.
 
 Adding a finding
 ----------------

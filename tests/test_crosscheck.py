@@ -134,3 +134,40 @@ def test_slew_index_starts_at_the_fastest_edge(corner):
           f"{loads[0]} pF starts the slew index")
     assert fastest == pytest.approx(slews[0], rel=0.02)
     assert loads[0] == pytest.approx(attribute(block, "min_capacitance"))
+
+
+# Load of a routed net, from the SPEF and the Liberty by hand
+
+def spef_net_capacitance(path, net):
+    """Total capacitance in pF of one net of a SPEF, through its name map."""
+    text = path.read_text()
+    unit = re.search(r"^\*C_UNIT 1 (PF|FF)$", text, re.M)
+    assert unit, f"{path} has no C_UNIT line"
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
+    keys = [key for key, name in names.items() if name == net] or [net]
+    found = re.findall(rf"^\*D_NET {re.escape(keys[0])} ([0-9.eE+-]+)$", text, re.M)
+    assert len(found) == 1, f"{path}: expected one D_NET for {net}, found {found}"
+    return float(found[0]) * (1.0 if unit[1] == "PF" else 1e-3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_routed_load_is_pins_and_wire(corner):
+    from hardlib.block import limits
+
+    block = ROOT / "build" / "block"
+    spef, verilog = block / f"5_final.{corner}.spef", block / "5_final.v"
+    assert spef.is_file() and verilog.is_file(), "the routed block is missing: run make block first"
+    print(f"checking the {corner} load of stored_0 (three inverter inputs) against the SPEF and Liberty sum")
+
+    # Add three pin capacitances to the extracted wire
+    pin = attribute(cell_block(liberty_text(corner), "mvh_inv_x1"), "capacitance")
+    by_hand = spef_net_capacitance(spef, "stored_0") + 3 * pin
+
+    # Read the load that the limits check reports
+    script = block / f"crosscheck_{corner}.tcl"
+    limits.write_script(script, (ROOT / "lib" / f"mvh_{corner}.lib").resolve(), verilog.resolve(), "housekeeping",
+                        (ROOT / "block" / "housekeeping.sdc").resolve(), spef.resolve())
+    reported = limits.parse_report(limits.run_sta(script, spef), str(spef))
+    load = reported[("u_store_0", "Y")][1][0] / limits.PICOFARAD
+    print(f"by hand {by_hand:.5f} pF, OpenSTA {load:.5f} pF")
+    assert load == pytest.approx(by_hand, rel=0.05)

@@ -4,6 +4,7 @@ import argparse
 import re
 import sys
 import time
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -46,6 +47,36 @@ def read_pininfo(path):
     if missing:
         raise LefError(f"{path}: PININFO gives no direction for {', '.join(missing)}")
     return [(port, directions[port]) for port in ports]
+
+
+def read_size(path, name):
+    """Width and height of a macro's SIZE in um, as Decimals of the numbers as written."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: LEF of {name} not found")
+    inside, size = False, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", name]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise LefError(f"{path}: garbled SIZE line '{line.strip()}'")
+            size = words[1], words[3]
+            break
+        elif inside and words[:1] == ["END"] and words[1:2] == [name]:
+            break
+    if not inside:
+        raise LefError(f"{path}: no MACRO {name}")
+    if size is None:
+        raise LefError(f"{path}: MACRO {name} has no SIZE")
+    try:
+        width, height = Decimal(size[0]), Decimal(size[1])
+    except ArithmeticError:
+        raise LefError(f"{path}: SIZE {size[0]} BY {size[1]} is not two numbers") from None
+    if not (width > 0 and height > 0):
+        raise LefError(f"{path}: SIZE {size[0]} BY {size[1]} is not positive")
+    return width, height
 
 
 def rectangles(region):

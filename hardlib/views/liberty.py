@@ -14,7 +14,7 @@ import jinja2
 from hardlib import tech
 from hardlib.char import settings as char_settings
 from hardlib.logic import equivalent, parse as parse_function, read_cells, support, unateness, variables
-from hardlib.views.lef import LefError, read_pininfo
+from hardlib.views.lef import LefError, read_pininfo, read_size
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 LIBRARY_FILE = tech.ROOT / "cells" / "library.toml"
@@ -265,29 +265,10 @@ def load_cells(path=LIBRARY_FILE):
 
 def lef_area(path, name):
     """Area of the macro's SIZE, from the two numbers as written, to 4 decimals."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: LEF of {name} not found")
-    inside, size = False, None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == ["MACRO", name]:
-            inside = True
-        elif inside and words[:1] == ["SIZE"]:
-            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                raise LibertyError(f"{path}: garbled SIZE line '{line.strip()}'")
-            size = words[1], words[3]
-            break
-    if not inside:
-        raise LibertyError(f"{path}: no MACRO {name}")
-    if size is None:
-        raise LibertyError(f"{path}: MACRO {name} has no SIZE")
     try:
-        width, height = Decimal(size[0]), Decimal(size[1])
-    except ArithmeticError:
-        raise LibertyError(f"{path}: SIZE {size[0]} BY {size[1]} is not two numbers") from None
-    if not (width > 0 and height > 0):
-        raise LibertyError(f"{path}: SIZE {size[0]} BY {size[1]} is not positive")
+        width, height = read_size(path, name)
+    except LefError as error:
+        raise LibertyError(str(error)) from None
     area = (width * height).quantize(Decimal("0.0001"))
     return format(area.normalize(), "f")
 

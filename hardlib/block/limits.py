@@ -1,0 +1,407 @@
+"""Load and slew limits of the routed block."""
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from hardlib import tech
+from hardlib.block.netlist import read_verilog
+from hardlib.views.liberty import read_liberty
+
+TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+PICOFARAD = 1e-12
+NANOSECOND = 1e-9
+
+# OpenSTA gives capacitance in farads and slew in seconds, whatever the Liberty units. The annotation
+# report goes through a string so that its lines cannot interleave with the pin lines.
+STA_SCRIPT = r"""
+proc limits_main {} {
+    global liberty_file verilog_file top sdc_file spef_file
+
+    # Read the design and its parasitics
+    read_liberty $liberty_file
+    read_verilog $verilog_file
+    link_design $top
+    read_sdc $sdc_file
+    read_spef $spef_file
+    sta::find_delays
+
+    # Report drivers without parasitics
+    sta::redirect_string_begin
+    report_parasitic_annotation -report_unannotated
+    set annotation [sta::redirect_string_end]
+    puts "limits annotation begin"
+    foreach line [split [string trimright $annotation "\n"] "\n"] {
+        puts $line
+    }
+    puts "limits annotation end"
+
+    # Report every signal pin of every instance
+    set scene [sta::cmd_scene]
+    set count 0
+    set instances [sta::leaf_instance_iterator]
+    while {[$instances has_next]} {
+        set instance [$instances next]
+        set name [get_full_name $instance]
+        set pins [$instance pin_iterator]
+        while {[$pins has_next]} {
+            set pin [$pins next]
+            if {[$pin is_pwr_gnd]} {
+                continue
+            }
+            incr count
+            set port [get_property $pin name]
+            set direction [get_property $pin direction]
+            set net [$pin net]
+            if {$net eq "NULL"} {
+                puts "open $name $port $direction"
+            } elseif {$direction eq "output"} {
+                puts [format "output %s %s %.9e %.9e %.9e" $name $port \
+                          [$net capacitance $scene max] [$net pin_capacitance $scene max] \
+                          [$net wire_capacitance $scene max]]
+            } elseif {$direction eq "input"} {
+                if {[llength [sta::net_driver_pins $net]] == 0} {
+                    puts "undriven $name $port"
+                    continue
+                }
+                set slew 0.0
+                foreach vertex [$pin vertices] {
+                    foreach edge {rise fall} {
+                        set slew [expr {max($slew, [$vertex slew $edge max])}]
+                    }
+                }
+                puts [format "input %s %s %.9e" $name $port $slew]
+            } else {
+                puts "other $name $port $direction"
+            }
+        }
+        $pins finish
+    }
+    $instances finish
+    puts "limits end $count"
+}
+
+if {[catch limits_main message]} {
+    puts "limits error: $message"
+    exit 1
+}
+"""
+
+PIN_LINE = re.compile(r"(output|input|open|undriven|other) (\S+) (\S+)(?: (.*))?")
+ANNOTATION_LINE = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers\.")
+
+
+class LimitsError(tech.TechError):
+    """An input, or an OpenSTA run, that leaves a limit undecided."""
+
+
+class Library:
+    """Pin limits of one Liberty file, in farads and seconds."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.top = read_liberty(self.path)
+        self.name = self.top.name
+        self.time = self.unit_scale(self.top.attributes.get("time_unit"), TIME_UNITS, "time_unit")
+        load_unit = self.top.complex_values("capacitive_load_unit")
+        if len(load_unit) != 1 or len(load_unit[0]) != 2:
+            raise LimitsError(f"{self.path}: needs one capacitive_load_unit (value, unit), found {load_unit!r}")
+        self.capacitance = self.unit_scale("".join(load_unit[0]), CAPACITANCE_UNITS, "capacitive_load_unit")
+        self.cells = {cell.name: cell for cell in self.top.children("cell")}
+        self.pins = {}
+
+    def unit_scale(self, text, units, what):
+        match = re.fullmatch(r"\s*([0-9.]+)\s*([A-Za-z]+)\s*", text or "")
+        if not match or match.group(2).lower() not in units:
+            raise LimitsError(f"{self.path}: {what} '{text}' is not one of {', '.join(units)} with a factor")
+        return self.number(match.group(1), what) * units[match.group(2).lower()]
+
+    def number(self, text, what):
+        return figure(text, what, self.path)
+
+    def limit(self, group, name, default, where, scale):
+        text = group.attributes.get(name, self.top.attributes.get(default) if default else None)
+        if text is None:
+            fallback = f" and the library has no {default}" if default else ""
+            raise LimitsError(f"{self.path}: {where} has no {name}{fallback}")
+        return self.number(text, f"{where} {name}") * scale
+
+    def cell_pins(self, cell_name):
+        """Signal pins of a cell as {pin: (direction, limits)}, with limits in farads or seconds."""
+        if cell_name in self.pins:
+            return self.pins[cell_name]
+        cell = self.cells.get(cell_name)
+        if cell is None:
+            raise LimitsError(f"{self.path}: no cell {cell_name}")
+        if cell.children("bus") or cell.children("bundle"):
+            raise LimitsError(f"{self.path}: cell {cell_name} has bus or bundle pins, which are not supported")
+        pins = {}
+        for group in cell.children("pin"):
+            for pin in group.arguments:
+                where = f"pin {cell_name}/{pin}"
+                direction = group.attributes.get("direction")
+                if direction == "input":
+                    limits = {"max_transition": self.limit(group, "max_transition", "default_max_transition",
+                                                           where, self.time)}
+                elif direction == "output":
+                    limits = {"min_capacitance": self.limit(group, "min_capacitance", None, where,
+                                                            self.capacitance),
+                              "max_capacitance": self.limit(group, "max_capacitance", "default_max_capacitance",
+                                                            where, self.capacitance)}
+                else:
+                    raise LimitsError(f"{self.path}: {where} has direction {direction!r}, and only input and "
+                                      f"output pins are supported")
+                pins[pin] = (direction, limits)
+        self.pins[cell_name] = pins
+        return pins
+
+
+def sta_name(key):
+    """The instance name as OpenSTA prints it, from the netlist reader's DEF form."""
+    return re.sub(r"\\([\[\]/\\])", r"\1", key)
+
+
+def design_pins(library, verilog, top):
+    """Every signal pin of the netlist as {(instance, pin): (cell, direction, limits)}."""
+    netlist = read_verilog(verilog, top)
+    pins = {}
+    for instance in netlist.instances.values():
+        cell_pins = library.cell_pins(instance.master)
+        supplies = {group.name for group in library.cells[instance.master].children("pg_pin")}
+        for pin in instance.pins:
+            if pin not in cell_pins and pin not in supplies:
+                raise LimitsError(f"{verilog}: instance {instance.name} connects pin {pin}, which cell "
+                                  f"{instance.master} does not have in {library.path}")
+        for pin, (direction, limits) in cell_pins.items():
+            pins[(sta_name(instance.name), pin)] = (instance.master, direction, limits)
+    return netlist, pins
+
+
+def tcl_string(text):
+    return '"' + re.sub(r'([\\"$\[\]])', r"\\\1", str(text)) + '"'
+
+
+def write_script(path, liberty, verilog, top, sdc, spef):
+    header = [
+        f"set liberty_file {tcl_string(liberty)}",
+        f"set verilog_file {tcl_string(verilog)}",
+        f"set top {tcl_string(top)}",
+        f"set sdc_file {tcl_string(sdc)}",
+        f"set spef_file {tcl_string(spef)}",
+    ]
+    Path(path).write_text("# Load and slew limits of the routed block\n" + "\n".join(header) + "\n" + STA_SCRIPT)
+
+
+def run_sta(script, where):
+    sta = shutil.which("sta")
+    if sta is None:
+        raise LimitsError("sta is not on PATH")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, text=True)
+    lines = run.stdout.strip().splitlines()
+    errors = [line for line in lines if line.startswith("limits error:")]
+    if run.returncode != 0 or errors:
+        detail = (errors or lines or ["no output"])[-1]
+        raise LimitsError(f"{where}: OpenSTA exited with code {run.returncode} ({detail})")
+    return run.stdout
+
+
+def figure(text, line, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LimitsError(f"{where}: '{text}' is not a number in '{line}'") from None
+    if not math.isfinite(value) or value < 0:
+        raise LimitsError(f"{where}: '{text}' is not a finite figure of at least 0 in '{line}'")
+    return value
+
+
+def parse_report(text, where):
+    """Pin figures of the OpenSTA output as {(instance, pin): (kind, values)}; fail on drivers without parasitics."""
+    pins, annotation, counts, section, ended = {}, None, {}, None, None
+    for line in text.splitlines():
+        if ended is not None:
+            raise LimitsError(f"{where}: line '{line}' follows the end of the report")
+
+        # Read the annotation report
+        if line == "limits annotation begin":
+            if annotation is not None:
+                raise LimitsError(f"{where}: the annotation report appears twice")
+            annotation, section = [], "annotation"
+            continue
+        if line == "limits annotation end":
+            if section != "annotation":
+                raise LimitsError(f"{where}: annotation end without its begin")
+            section = "pins"
+            continue
+        if section == "annotation":
+            match = ANNOTATION_LINE.fullmatch(line)
+            if match:
+                counts[match.group(2)] = int(match.group(1))
+            elif re.fullmatch(r" {1,2}\S+", line) and counts:
+                annotation.append(line.strip())
+            else:
+                raise LimitsError(f"{where}: unknown line '{line}' in the annotation report")
+            continue
+
+        # Read the pin lines
+        if line.startswith("limits end "):
+            ended = line.split()[2]
+            continue
+        match = PIN_LINE.fullmatch(line)
+        if section != "pins" or match is None:
+            raise LimitsError(f"{where}: unknown line '{line}'")
+        kind, instance, pin, rest = match.groups()
+        fields = rest.split() if rest else []
+        if kind == "output" and len(fields) == 3:
+            values = [figure(field, line, where) for field in fields]
+        elif kind == "input" and len(fields) == 1:
+            values = [figure(fields[0], line, where)]
+        elif kind in ("open", "other") and len(fields) == 1:
+            values = fields
+        elif kind == "undriven" and not fields:
+            values = []
+        else:
+            raise LimitsError(f"{where}: unknown line '{line}'")
+        if (instance, pin) in pins:
+            raise LimitsError(f"{where}: pin {instance}/{pin} is reported twice")
+        pins[(instance, pin)] = (kind, values)
+
+    # Check the report is whole
+    if annotation is None or section != "pins":
+        raise LimitsError(f"{where}: the parasitic annotation report is missing or cut short")
+    if set(counts) != {"unannotated", "partially unannotated"}:
+        raise LimitsError(f"{where}: the annotation report lacks a count of unannotated drivers")
+    if ended is None:
+        raise LimitsError(f"{where}: the report has no end line, so OpenSTA stopped early")
+    if ended != str(len(pins)):
+        raise LimitsError(f"{where}: the report ends with a count of {ended}, but lists {len(pins)} pins")
+    if counts["unannotated"] or counts["partially unannotated"]:
+        raise LimitsError(f"{where}: {counts['unannotated']} drivers have no parasitics and "
+                          f"{counts['partially unannotated']} have some loads without them "
+                          f"({', '.join(annotation[:8])}), so the SPEF does not cover the design")
+    return pins
+
+
+def compare(expected, reported, library, where):
+    """Violations as (pin, what, figure, limit name, limit) in pF or ns, in the order of the design pins."""
+    extra = sorted(set(reported) - set(expected))
+    if extra:
+        names = ", ".join(f"{instance}/{pin}" for instance, pin in extra[:8])
+        raise LimitsError(f"{where}: OpenSTA reports pins that are not in the netlist ({names})")
+    missing = [key for key in expected if key not in reported]
+    if missing:
+        names = ", ".join(f"{instance}/{pin}" for instance, pin in missing[:8])
+        raise LimitsError(f"{where}: {len(missing)} pins of the design are absent from the OpenSTA output ({names})")
+
+    violations = []
+    for (instance, pin), (cell, direction, limits) in expected.items():
+        kind, values = reported[(instance, pin)]
+        name = f"{instance}/{pin}"
+        if kind == "other" or (kind in ("input", "output") and kind != direction):
+            raise LimitsError(f"{where}: OpenSTA reports {name} as {kind}, but {cell}/{pin} is an {direction} "
+                              f"in {library.path}")
+        if kind == "undriven" or (kind == "open" and direction == "input"):
+            raise LimitsError(f"{where}: input {name} is not driven, so its slew is undefined")
+
+        # Compare the load of an output
+        if direction == "output":
+            load = values[0] if kind == "output" else 0.0
+            if load > limits["max_capacitance"]:
+                violations.append((name, "load", load / PICOFARAD, "max_capacitance",
+                                   limits["max_capacitance"] / PICOFARAD))
+            if load < limits["min_capacitance"]:
+                violations.append((name, "load", load / PICOFARAD, "min_capacitance",
+                                   limits["min_capacitance"] / PICOFARAD))
+            continue
+
+        # Compare the slew of an input
+        slew = values[0]
+        if slew > limits["max_transition"]:
+            violations.append((name, "slew", slew / NANOSECOND, "max_transition",
+                               limits["max_transition"] / NANOSECOND))
+    return violations
+
+
+def extremes(expected, reported):
+    """The least and greatest output load and the greatest input slew, each with its pin."""
+    loads, slews = [], []
+    for key, (_, direction, _) in expected.items():
+        kind, values = reported[key]
+        name = f"{key[0]}/{key[1]}"
+        if direction == "output":
+            loads.append((values[0] if kind == "output" else 0.0, name))
+        elif kind == "input":
+            slews.append((values[0], name))
+    return (min(loads) if loads else None, max(loads) if loads else None, max(slews) if slews else None)
+
+
+def check(corner, liberty, verilog, spef, sdc, top):
+    for path, what in ((liberty, "Liberty"), (verilog, "Verilog netlist"), (spef, "SPEF"), (sdc, "SDC")):
+        if not Path(path).is_file():
+            raise LimitsError(f"{path}: {what} file not found")
+
+    # Read limits and the design
+    library = Library(liberty)
+    if not library.name.endswith(f"_{corner}"):
+        raise LimitsError(f"{liberty}: library {library.name} is not of corner {corner}")
+    print(f"limits: {corner} read {len(library.cells)} cells from {liberty}")
+    netlist, expected = design_pins(library, verilog, top)
+    print(f"limits: {corner} read {len(netlist.instances)} instances with {len(expected)} signal pins from {verilog}")
+
+    # Run OpenSTA
+    with tempfile.TemporaryDirectory(prefix="limits_") as folder:
+        script = Path(folder) / f"limits_{corner}.tcl"
+        write_script(script, *(Path(path).resolve() for path in (liberty, verilog)), top,
+                     *(Path(path).resolve() for path in (sdc, spef)))
+        print(f"limits: {corner} running OpenSTA on {spef}")
+        text = run_sta(script, spef)
+    reported = parse_report(text, f"OpenSTA on {spef}")
+    print(f"limits: {corner} every driver has parasitics in {spef}, OpenSTA reports {len(reported)} pins")
+    violations = compare(expected, reported, library, f"OpenSTA on {spef}")
+    least, greatest, slowest = extremes(expected, reported)
+    if least:
+        print(f"limits: {corner} least load {least[0] / PICOFARAD:.5f} pF at {least[1]}, "
+              f"greatest {greatest[0] / PICOFARAD:.5f} pF at {greatest[1]}")
+    if slowest:
+        print(f"limits: {corner} greatest input slew {slowest[0] / NANOSECOND:.4f} ns at {slowest[1]}")
+    return violations, len(expected)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check pin loads and input slews of a routed block against "
+                                                 "the Liberty limits")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib", required=True)
+    parser.add_argument("--verilog", required=True)
+    parser.add_argument("--spef", required=True)
+    parser.add_argument("--sdc", required=True)
+    parser.add_argument("--top", required=True)
+    arguments = parser.parse_args(argv)
+    corner = arguments.corner
+    try:
+        violations, count = check(corner, arguments.lib, arguments.verilog, arguments.spef, arguments.sdc,
+                                  arguments.top)
+    except tech.TechError as error:
+        print(f"limits: {corner} ERROR {error}")
+        return 2
+
+    for pin, what, value, limit_name, limit in violations:
+        unit = "pF" if what == "load" else "ns"
+        print(f"limits: {corner} violation {pin} {what} {value:.6g} {unit} {limit_name} {limit:.6g} {unit}")
+    if violations:
+        pins = len({violation[0] for violation in violations})
+        print(f"limits: {corner} FAIL, {pins} of {count} pins are outside their limits")
+        return 1
+    print(f"limits: {corner} PASS, all {count} pins are inside their limits")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -40,7 +40,7 @@ NWell, pSD and ThickGateOx reach past a cell's side edges by what their enclosur
 
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with the packages in requirements.txt, GNU Make, ngspice 45, Icarus Verilog, OpenSTA (`sta`), Yosys, and the machine's `signoff` command. `signoff` is the library's sign-off: it runs the kit's DRC deck, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with the packages in requirements.txt, GNU Make, ngspice 45, Icarus Verilog, OpenSTA (`sta`), Yosys, OpenROAD, KLayout, and the machine's `signoff` command. `signoff` is the library's sign-off: it runs the kit's DRC deck, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ## Build
 
@@ -48,7 +48,7 @@ You set up a fresh machine with two commands:
 
 ```
 make          # draw every cell, write its LEF, extract it, characterise it, write Liberty and Verilog
-make check    # the same, then the tests and signoff run signoff/hardlib.toml
+make check    # the same and the housekeeping block, then the tests, the block's checks and signoff run signoff/hardlib.toml
 ```
 
 Every step has a target for one cell, and characterisation also for one corner, so you can rebuild a single cell:
@@ -122,6 +122,77 @@ The rising output limits max_capacitance (77.5 fF, against 117.4 fF for the fall
 
 tests/test_crosscheck.py compares the figures that `signoff run` does not simulate again with a second simulation or with the tables. It drives max_capacitance in a deck of its own at ss and measures the rising slew against max_transition, and it checks that the fastest edge starts the slew index and that each Verilog delay is the Liberty entry it names.
 
+## Housekeeping block
+
+The housekeeping block is a real routed block that uses every row cell of the library, so `signoff run` can judge the cells placed, abutted and routed (its `routed` check). Every later cell joins it in the change that draws the cell.
+
+### Design
+
+block/housekeeping.v is a structural netlist of 40 instances. Each of the eight inputs passes a shift stage, a store stage and a two-inverter output stage. Later steps replace these with the level shifters, the DICE flip-flops and the output inverters and buffers, so the instances carry those names now. A mode stage and three readback inverters give nets with two, three and four sinks. block/housekeeping.sdc times the ports with one virtual clock.
+
+| Port | Direction | Width | Drives or is driven by |
+|---|---|---|---|
+| din | input | 8 | u_shift_0 to u_shift_7 |
+| dout | output | 8 | u_buffer_0 to u_buffer_7 |
+| mode | output | 1 | u_mode_drive, from the mode stage u_mode on the shifted din[7] |
+| status | output | 3 | u_status_0 to u_status_2, also from u_mode |
+| echo | output | 3 | u_echo_0 to u_echo_2, from the stored bits 0 and 1 |
+
+| Instances | Master | Count |
+|---|---|---|
+| netlist | mvh_inv_x1 | 40 |
+| added by the row placement | mvh_tap | 4 |
+
+### Rows
+
+block/rows.toml lists each row from left to right, with mvh_tap at each end. hardlib/block/rows.py checks the rows and writes their placement for OpenROAD. It refuses rows of unequal width, because the shorter row would leave a gap, a row that does not start and end with a tap, and taps more than 30 um apart (centre to centre). Every netlist instance must be placed exactly once. Rows alternate between R0 and MX from the bottom, so neighbouring rows share a rail.
+
+| Item | Value |
+|---|---|
+| Rows | 2, each of 64 sites (30.72 um) |
+| Row content | mvh_tap, 20 mvh_inv_x1, mvh_tap |
+| Tap spacing | 29.76 um between tap centres |
+| Core | 30.72 um by 10.08 um, 309.66 um2 |
+| Die | 40.32 um by 30.24 um |
+| Utilisation | 100% of the core with the taps, 93.75% without them |
+
+### Flow
+
+`make block` runs OpenROAD with its own Tcl commands, one script per step in block/flow, each reading the database of the step before it. The scripts read block/platform, which holds the technology settings in the layout of OpenROAD-flow-scripts' platforms. The kit's technology LEF, layer map and OpenRCX rules are read in place from `$PDK_ROOT`. The Metal1 and Metal2 tracks and the site come from tech/template.toml, and the upper tracks from the kit's technology LEF.
+
+| Step | Script | What it does |
+|---|---|---|
+| 1 | 1_floorplan.tcl | reads the netlist and the SDC, makes the core exactly the rows, makes the tracks |
+| 2 | 2_place.tcl | places every instance and tap where the rows file says, fixed, connects the supplies, sets dont_touch on every instance and signal net, places the pins |
+| 3 | 3_pdn.tcl | follows the Metal1 rails and joins them with Metal4 straps, which are the VDD and VSS pins |
+| 4 | 4_route.tcl | routes on Metal2 to Metal4 and fails on any violation left by the detailed router, then checks antennas |
+| 5 | 5_final.tcl | writes the DEF, the netlist and the database, then extracts parasitics at tt (nom rules) and ss (max rules) |
+
+The flow keeps the structural netlist (finding R5 of the design review). It has no port buffering, no timing-driven placement, no timing repair and no buffer removal. The final step extracts parasitics last, because `extract_parasitics` rewrites the wires and drops the router's Metal2 area patches.
+
+block/flow/gds.py streams the DEF with the kit's layer map and reads the cells' GDS built in the same run into it. You open the routed block with `klayout build/block/block.gds`, or look at build/block/block.png, which block/flow/picture.py draws with the kit's layer colours.
+
+| Output | Contents |
+|---|---|
+| build/block/5_final.odb, .def, .v | routed database, DEF and netlist |
+| build/block/5_final.tt.spef, .ss.spef | parasitics of each corner |
+| build/block/5_final.gds | the routing alone, with empty cells |
+| build/block/block.gds | the routing merged with the cells' GDS, which `signoff run` checks |
+| build/block/block.png | picture of block.gds |
+| build/block/precheck.md | the kit's precheck report |
+
+### Checks
+
+`make check` runs three checks of the project on the routed block after the tests, then `signoff run`.
+
+| Stage | Check | Fails on |
+|---|---|---|
+| kept | `python -m hardlib.block.netlist` | an instance added, removed or given another master, or a pin on another net, against block/housekeeping.v. Taps that the placement adds are left out |
+| limits | `python -m hardlib.block.limits`, at tt and ss | an output load outside its Liberty min_capacitance or max_capacitance, or an input slew past max_transition, by OpenSTA with the routed parasitics |
+| precheck | `python -m hardlib.block.precheck` | an error of the kit's run_drc.py in precheck mode with antenna rules, after the kit's filler, unless its rule stands in signoff/pending |
+
+The kit's filler fills only inside a seal ring, so the precheck places the block in the kit's seal ring (sealring.py) of 160.32 um, fills it and runs the DRC on that tile. The ring's hole is 27% of the tile, so the global density rules fail. Each stands in signoff/pending as `housekeeping:precheck:RULE` with its figure, and doc/precheck.md is the report of the run named in its text. A pending row whose rule has no error left fails the precheck, so you remove the row.
+
 ## Build times
 
 Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit df8cc0d, one on the 8-core development machine and one limited to two of its cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN` and exit code 0. The stages that later steps add (block, benches and study, faults) are not built yet.
@@ -170,5 +241,7 @@ signoff/pending lists every figure that is not met yet and every cell, bench, st
 | hardlib/logic.py | reader of Liberty functions, shared by the characteriser and the view writers |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty files and Verilog models |
 | signoff/ | sign-off configuration, the locked specification, the pending list |
+| hardlib/block/ | row placement, netlist-kept check, load and slew check, precheck driver |
+| block/ | housekeeping netlist, SDC, rows file, flow scripts in flow/ and the platform in platform/ |
 | tests/ | pytest tests, and their inputs in tests/cases/ |
-| doc/ | review table |
+| doc/ | review table, precheck report |
