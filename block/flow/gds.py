@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,17 @@ def kit_file(relative):
     if not path.is_file():
         raise StreamError(f"{path}: kit file not found (is PDK_ROOT set?)")
     return path
+
+
+def components(definition):
+    """The component count that a whole DEF declares, which KLayout does not check."""
+    text = Path(definition).read_text(errors="replace")
+    if text.split()[-2:] != ["END", "DESIGN"]:
+        raise StreamError(f"{definition}: does not end with END DESIGN")
+    found = re.findall(r"^\s*COMPONENTS\s+(\d+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise StreamError(f"{definition}: expected one COMPONENTS section, found {len(found)}")
+    return int(found[0])
 
 
 def read_def(definition, lefs, layer_map):
@@ -39,17 +51,24 @@ def top_cell(layout, name):
     return cell
 
 
-def clear_macros(layout, top, masters):
+def is_via(cell):
+    return cell.name.startswith("VIA") or "_VIA" in cell.name
+
+
+def clear_macros(layout, top, masters, count):
     """Empty every placed macro cell, leaving the vias that the DEF reader made."""
     placed = set()
     for index in top.each_child_cell():
         cell = layout.cell(index)
-        if cell.name.startswith("VIA") or "_VIA" in cell.name:
+        if is_via(cell):
             continue
         if cell.name not in masters:
             raise StreamError(f"{cell.name} is placed in {top.name} but is no cell of the library")
         cell.clear()
         placed.add(cell.name)
+    instances = sum(1 for instance in top.each_inst() if not is_via(instance.cell))
+    if instances != count:
+        raise StreamError(f"{top.name} holds {instances} placed cells, but its DEF declares {count} components")
     return placed
 
 
@@ -95,9 +114,10 @@ def main(argv=None):
         masters = {Path(path).stem for path in args.lef}
 
         # Read the routed DEF
+        count = components(args.definition)
         layout = read_def(args.definition, [tech_lef] + args.lef, layer_map)
         top = top_cell(layout, args.top)
-        placed = clear_macros(layout, top, masters)
+        placed = clear_macros(layout, top, masters, count)
         write_top(layout, top, args.flow_out)
         print(f"gds: {args.definition} -> {args.flow_out}, {len(placed)} cells placed: {', '.join(sorted(placed))}")
 
