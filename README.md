@@ -170,7 +170,7 @@ block/rows.toml lists each row from left to right, with mvh_tap at each end. har
 
 The flow keeps the structural netlist (finding R5 of the design review). It has no port buffering, no timing-driven placement, no timing repair and no buffer removal. The final step extracts parasitics last, because `extract_parasitics` rewrites the wires and drops the router's Metal2 area patches.
 
-block/flow/gds.py streams the DEF with the kit's layer map and reads the cells' GDS built in the same run into it. You open the routed block with `klayout build/block/block.gds`, or look at build/block/block.png, which block/flow/picture.py draws with the kit's layer colours.
+block/flow/gds.py streams the DEF with the kit's layer map and reads the cells' GDS built in the same run into it. The kit's layer map writes pin shapes on the pin datatype (2) and their labels on the text datatype (25) that the kit's decks read, so no datatype needs copying. You open the routed block with `klayout build/block/block.gds`, or look at build/block/block.png, which block/flow/picture.py draws with the kit's layer colours.
 
 | Output | Contents |
 |---|---|
@@ -193,23 +193,45 @@ block/flow/gds.py streams the DEF with the kit's layer map and reads the cells' 
 
 The kit's filler fills only inside a seal ring, so the precheck places the block in the kit's seal ring (sealring.py) of 160.32 um, fills it and runs the DRC on that tile. The ring's hole is 27% of the tile, so the global density rules fail. Each stands in signoff/pending as `housekeeping:precheck:RULE` with its figure, and doc/precheck.md is the report of the run named in its text. A pending row whose rule has no error left fails the precheck, so you remove the row.
 
+### Figures
+
+These figures come from the two CI runs on commit 0c31523 listed under Build times, which gave the same figures.
+
+| Figure | tt | ss |
+|---|---|---|
+| Violations left by the detailed router | 0 | |
+| Routed wire, vias | 324 um on Metal2 and Metal3, 106 vias | |
+| Least output load | 5.99 fF at u_drive_0/Y (min_capacitance 5.87 fF) | 5.76 fF (min_capacitance 5.62 fF) |
+| Greatest output load | 28.71 fF at u_store_0/Y | 29.20 fF |
+| Greatest input slew | 0.280 ns at u_echo_1/A | 0.447 ns |
+| signoff routed | LVS and DRC clean, 4 of 4 items | |
+| Precheck | 797 rules, errors only in the 9 global density rules, 0 from the 31 antenna rules | |
+
+tests/test_crosscheck.py adds the extracted capacitance of the net stored_0 and three Liberty pin capacitances by hand and compares the sum with the load that the limits check reads from OpenSTA, at both corners.
+
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit df8cc0d, one on the 8-core development machine and one limited to two of its cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN` and exit code 0. The stages that later steps add (block, benches and study, faults) are not built yet.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit 0c31523, one on the 8-core development machine and one limited to two of its cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN` and exit code 0. The stages that later steps add (benches and study, faults) are not built yet.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| gds | 0.5 | 0.5 |
-| lef | 0.7 | 0.7 |
-| extract | 2.5 | 2.6 |
-| char | 8.9 | 10.7 |
-| lib | 0.7 | 0.7 |
-| verilog | 0.6 | 0.7 |
-| test | 16.1 | 18.9 |
-| signoff | 9.1 | 22.8 |
-| whole .ci/run | 41 | 58 |
+| gds | 0.6 | 0.5 |
+| lef | 0.8 | 0.9 |
+| extract | 2.8 | 2.8 |
+| char | 12.3 | 15.1 |
+| lib | 0.8 | 1.2 |
+| verilog | 0.7 | 0.6 |
+| block | 3.3 | 3.3 |
+| test | 25.2 | 32.6 |
+| kept | 0.1 | 0.1 |
+| limits | 1.1 | 1.1 |
+| precheck | 35.0 | 117.1 |
+| signoff | 13.0 | 38.2 |
+| whole .ci/run | 97 | 215 |
 
-Characterisation of the two cells takes about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in these runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
+The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, and the block's place and route takes about 3 s.
+
+In the two runs on commit df8cc0d, characterisation of the two cells took about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in those runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
 
 The thirteen cells of the plan are projected from these costs. A deck of five 48-device inverter chains (about the size of the DICE flip-flop) took 19.3 s in one ngspice run on this machine, against 0.45 s for the deck of five inverters. The projection scales the cost of a run between these two by the cell's device count (about 24 devices for the latch). It takes 5 runs for each delay arc, 54 runs of one instance for each 3 by 3 constraint table (one stepped transient and five bisection steps for each point), and both corners. The lines for the physical cells and the per-cell phases are estimates, not scaled runs.
 
