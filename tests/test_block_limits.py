@@ -322,3 +322,25 @@ def test_command_line(tmp_path):
     print(run.stdout + run.stderr)
     assert run.returncode == 0
     assert run.stdout.splitlines()[-1] == "limits: tt PASS, all 6 pins are inside their limits"
+
+
+@pytest.mark.parametrize("first, second", [(0.006e-12, 0.020e-12), (0.020e-12, 0.006e-12)])
+def test_extremes_in_both_orders(first, second):
+    print(f"checking the least and greatest load and the greatest slew with loads {first} and {second} F")
+    expected = {("u1", "Y"): ("mvh_inv_x1", "output", {}), ("u2", "Y"): ("mvh_inv_x1", "output", {}),
+                ("u1", "A"): ("mvh_inv_x1", "input", {}), ("u2", "A"): ("mvh_inv_x1", "input", {})}
+    reported = {("u1", "Y"): ("output", [first, 0.0, 0.0]), ("u2", "Y"): ("output", [second, 0.0, 0.0]),
+                ("u1", "A"): ("input", [second * 1e3]), ("u2", "A"): ("input", [first * 1e3])}
+    least, greatest, slowest = limits.extremes(expected, reported)
+    low_pin, high_pin = ("u1/Y", "u2/Y") if first < second else ("u2/Y", "u1/Y")
+    assert least == (min(first, second), low_pin)
+    assert greatest == (max(first, second), high_pin)
+    assert slowest == (max(first, second) * 1e3, "u1/A" if second > first else "u2/A")
+
+
+def test_extremes_of_an_open_output():
+    print("checking that an open output counts as the least load, zero")
+    expected = {("u1", "Y"): ("mvh_inv_x1", "output", {}), ("u2", "Y"): ("mvh_inv_x1", "output", {})}
+    reported = {("u1", "Y"): ("open", ["output"]), ("u2", "Y"): ("output", [0.01e-12, 0.0, 0.0])}
+    least, greatest, slowest = limits.extremes(expected, reported)
+    assert least == (0.0, "u1/Y") and greatest == (0.01e-12, "u2/Y") and slowest is None

@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] common.tcl]
 read_step 1_floorplan
 set block [ord::get_db_block]
-set dbu [$block getDefUnits]
 
 # Place every instance where the rows file says, and add the taps
 foreach placement $rows_placements {
