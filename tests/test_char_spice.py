@@ -123,6 +123,16 @@ def test_model_header():
     assert lines[4:] == [".temp 125", ".param vdd=3", ".param vddl=1.08"]
 
 
+def test_models_of_a_signoff_bench(tmp_path):
+    print("checking that a bench's own model lines, such as signoff's header, replace the corner's")
+    corner = settings.load_corners()["ss"]
+    header = ['.include "header.spice"']
+    for run in (spice.transient("t", tmp_path, corner, ["r1 a 0 1k"], 1e-9, 1e-11, ["v(a)"], 100, models=header),
+                spice.operating_point("o", tmp_path, corner, ["r1 a 0 1k"], ["v(a)"], models=header)):
+        assert run.body[1:3] == [header[0], "r1 a 0 1k"]
+        assert not any("cornerMOShv" in line for line in run.body)
+
+
 # Levels of a shifter input
 
 def deck_sources(run):

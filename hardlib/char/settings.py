@@ -226,14 +226,15 @@ def load_library(path=LIBRARY):
         raise CharError(str(error)) from None
 
 
-def load_cell(name, netlists, path=LIBRARY, library=None):
-    """Join a cell's entry in cells/library.toml with the ports of its extracted netlist."""
+def load_cell(name, netlists, path=LIBRARY, library=None, netlist=None):
+    """Join a cell's entry in cells/library.toml with the ports of its extracted netlist, which is
+    NAME.spice in the netlists folder unless netlist names a file that holds it among others."""
     library = load_library(path) if library is None else library
     if name not in library:
         raise CharError(f"{path}: no cell {name}")
     entry, where = library[name], f"{path} cell {name}"
     kind, functions, parsed = entry["kind"], entry["function"], entry["trees"]
-    netlist = Path(netlists) / f"{name}.spice"
+    netlist = Path(netlist) if netlist else Path(netlists) / f"{name}.spice"
     ports = read_ports(netlist, name)
 
     outputs = tuple(port for port in ports if port in functions)

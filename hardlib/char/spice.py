@@ -78,19 +78,22 @@ class Run:
         return self.folder / "run.log"
 
 
-def transient(label, folder, corner, circuit, stop, max_step, waves, step_limit):
-    """A transient run that writes the named vectors to waves.txt."""
+def transient(label, folder, corner, circuit, stop, max_step, waves, step_limit, models=None):
+    """A transient run that writes the named vectors to waves.txt. models replaces the corner's model lines,
+    as a signoff bench includes signoff's own header."""
     vectors = " ".join(waves)
-    body = [f"* {label}", *model_lines(corner), *circuit, f".option {OPTIONS}", ".control",
+    models = model_lines(corner) if models is None else models
+    body = [f"* {label}", *models, *circuit, f".option {OPTIONS}", ".control",
             "set wr_singlescale", "set wr_vecnames", f"stop after {step_limit}",
             f"tran {max_step / 10:.6g} {stop:.9g} 0 {max_step:.6g}",
             f"wrdata waves.txt {vectors}", "quit", ".endc", ".end"]
     return Run(label, Path(folder), body, waves={"waves.txt": ["time", *waves]}, stop=stop)
 
 
-def operating_point(label, folder, corner, circuit, prints):
+def operating_point(label, folder, corner, circuit, prints, models=None):
     """A DC operating point that prints the named vectors to values.txt."""
-    body = [f"* {label}", *model_lines(corner), *circuit, ".control", "set numdgt=10", "op",
+    models = model_lines(corner) if models is None else models
+    body = [f"* {label}", *models, *circuit, ".control", "set numdgt=10", "op",
             f"print {' '.join(prints)} > values.txt", "quit", ".endc", ".end"]
     return Run(label, Path(folder), body, prints={"values.txt": list(prints)})
 
@@ -197,12 +200,12 @@ def workers():
 _PRINT_LOCK = threading.Lock()
 
 
-def say(text):
+def say(text, prefix="char"):
     with _PRINT_LOCK:
-        print(f"char: {text}", flush=True)
+        print(f"{prefix}: {text}", flush=True)
 
 
-def run_all(runs, count=None):
+def run_all(runs, count=None, prefix="char"):
     """Run the decks, one ngspice process per worker. The first failure stops the build."""
     runs = list(runs)
     if not runs:
@@ -212,7 +215,7 @@ def run_all(runs, count=None):
         try:
             for future in concurrent.futures.as_completed(futures):
                 run = future.result()
-                say(f"{run.label} ... ({run.seconds:.1f} s)")
+                say(f"{run.label} ... ({run.seconds:.1f} s)", prefix)
         except BaseException:
             for future in futures:
                 future.cancel()
