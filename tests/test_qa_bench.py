@@ -83,3 +83,19 @@ def test_figure_refuses_a_number_that_is_not_finite():
     print("checking that a figure that is not a finite number fails rather than printing")
     with pytest.raises(QaError, match="not a finite number"):
         bench.figure("max_hv_v", float("nan"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);", "are not 1ns and"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "are not 1ns and"),
+    ('time_unit : "1ns";', "", "no attribute time_unit"),
+])
+def test_liberty_units_refused(tmp_path, old, new, message):
+    print(f"checking that a Liberty with '{old}' changed to '{new}' fails")
+    text = (tech.ROOT / "lib" / "mvh_tt.lib").read_text()
+    assert old in text
+    path = tmp_path / "units.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(QaError, match=message):
+        bench.liberty_cell(path, "mvh_inv_x1")
+    assert bench.liberty_cell(tech.ROOT / "lib" / "mvh_tt.lib", "mvh_inv_x1").name == "mvh_inv_x1"

@@ -152,8 +152,13 @@ def word(table, key, where):
 # Liberty
 
 def liberty_cell(path, name):
+    """A cell group of a Liberty whose units are ns and pF, the units that the benches read."""
     try:
-        return read_liberty(path).child("cell", name)
+        library = read_liberty(path)
+        units = (library.attribute("time_unit"), library.complex_values("capacitive_load_unit"))
+        if units != ("1ns", [["1", "pf"]]):
+            raise QaError(f"{path}: time_unit {units[0]} and capacitive_load_unit {units[1]} are not 1ns and (1, pf)")
+        return library.child("cell", name)
     except LibertyError as error:
         raise QaError(str(error)) from None
 

@@ -1,0 +1,8 @@
+# The step is a word, not a number
+
+lowest_vddl_v = 0.5
+steps = 8
+
+[cell.test_shifter]
+figure = "test_min_vddl_v"
+step_ns = "five"

@@ -1,0 +1,2 @@
+lowest_vddl_v = 0.5
+steps = [8
