@@ -18,13 +18,16 @@ CHAR_SOURCES := $(wildcard hardlib/char/*.py) tech/characterisation.toml cells/l
 LIBERTY_SOURCES := hardlib/views/liberty.py $(wildcard hardlib/views/templates/*.j2) tech/characterisation.toml cells/library.toml $(CELLS:%=cells/%.spice)
 VERILOG_SOURCES := hardlib/views/verilog.py $(wildcard hardlib/views/templates/*.j2) cells/library.toml
 
+BENCHES := stress vddl_sweep input_kick
+BENCH ?= $(BENCHES)
+
 BLOCK := housekeeping
 BLOCK_DIR := build/block
 BLOCK_SOURCES := block/$(BLOCK).v block/$(BLOCK).sdc $(wildcard block/platform/*.tcl) block/flow/common.tcl
 OPENROAD ?= openroad
 THREADS ?= $(shell nproc)
 
-.PHONY: all gds lef extract cell char lib verilog views block block-check precheck study test signoff check layers clean
+.PHONY: all gds lef extract cell char lib verilog views benches block block-check precheck study test signoff check layers clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -101,6 +104,11 @@ views: lef lib verilog
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Run the specification's benches outside signoff, on the extracted netlists and the built Liberty
+benches: all
+	@$(STAGE) benches sh -c 'for corner in $(CORNER); do for bench in $(BENCH); do \
+	    $(PYTHON) -m hardlib.qa.$$bench --corner $$corner --out build/qa || exit 1; done; done'
 
 # Place and route the housekeeping block, then merge the cells into its GDS
 block: gds lef lib

@@ -291,6 +291,79 @@ the plan, and none of their covering tests is built yet.
      - The upset bench and the budget table. Step 5 builds the bench, and
        ``review:T3`` and ``plan:ci:budget`` stay pending until then.
 
+Cases of the fourth review
+--------------------------
+
+A fourth review came when the plan added the locked rows static_dcvs,
+static_puri and static_efls (at most 1 nA from the supplies in either steady
+input state) and the EF-LS was to be redrawn with two diode drops. It read
+the requirements and the changed plan and ran short schematic decks with an
+ideal 30 ps ramp on A and every edge started from its DC state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - high
+     - On a rising A of 30 ps, B peaked at 3.89 V across MN2 and MN3 with
+       one or two drops, and a series resistance on MN2's gate did not
+       help. Only about 10 fF on B and 2 fF on V brought it under 3.6 V. The
+       stress bench drove 1.2 V inputs only at the corner's VDDL, although
+       the Liberty states inputs up to 1.32 V.
+     - The rising edge is a stated target of the redraw, cured by
+       capacitance on B and V. The stress bench drives each 1.2 V input at
+       the corner's VDDL and at 1.32 V.
+     - The stress bench drives both swings (``hardlib/qa/stress.py``, with
+       its cases in ``tests/test_qa_stress.py``). The one-drop cell fails
+       rated_hv at tt on B (see EF-LS level shifter below), and the redraw
+       of step 4 is open, so ``review:U1`` and ``hardlib:spec:rated_hv``
+       stay pending.
+   * - U2
+     - high
+     - With two 1 um diodes, V rests at 2.03 V (tt) and 1.82 V (ss) after a
+       long hold with A high, and the falling delay from that state was
+       21 ns at tt and 74 ns at ss. The one-drop study's finding that no
+       two-drop candidate converts at ss came from its 20 ns window.
+     - The diode width is sized against the falling delay from the DC
+       state. Characterisation starts every falling edge of a shifter from
+       the DC state with A high, and the cell's step_ns for the logic check
+       is set above that fall at ss.
+     - The vddl_sweep bench starts each edge from its DC state. The two-drop
+       study, the characterisation change and step_ns come with the redraw
+       of step 4, and ``review:U2`` stays pending until then.
+   * - U3
+     - medium
+     - V takes microseconds to settle, so a current read 20 ns after A
+       rises was 1.24 to 4.26 nA at ss where the DC operating point gave
+       0.073 nA.
+     - The static bench reads each state from a DC operating point.
+     - The static bench of step 4. ``review:U3`` and
+       ``plan:bench:static`` stay pending until it exists.
+   * - U4
+     - medium
+     - A series resistance of 10 to 30 kOhm needs the kit's rhigh, longer
+       than the cell. The stress bench had no rating for it, and signoff's
+       LVS does not compare resistor values.
+     - A resistor, if used, gets its rating in the stress bench, its area
+       in the study and a project test of its extracted value.
+     - The stress bench fails on a device model it has no rating for (case
+       ``unrated.spice`` in ``tests/test_qa_stress.py``). No resistor is
+       drawn, and ``review:U4`` stays pending until the redraw settles
+       whether one is used.
+   * - U5
+     - low
+     - The efls_diode_removed patch deletes the single MN1, which a
+       two-drop cell lacks.
+     - The patch is regenerated with the redraw and opens the diode chain.
+     - The faults check, once the redraw of step 4 lands. ``review:U5``
+       stays pending until then.
+
 Cell edges
 ----------
 

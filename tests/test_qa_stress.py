@@ -3,10 +3,8 @@
 import dataclasses
 import os
 import re
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest

@@ -102,7 +102,7 @@ def from_signoff(bench, liberty=LIBERTY, environ=None, workers=None):
 def standalone(bench, corner_name, cells, netlists=NETLISTS, liberty=LIBERTY, out=OUT, workers=None):
     """The environment of a run outside signoff: the kit's models of the corner and the extracted netlists."""
     corner = config.pick_corner(config.load_corners(), corner_name)
-    folder = Path(out) / bench / corner.name
+    folder = Path(out).resolve() / bench / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     texts = [existing(Path(netlists) / f"{name}.spice", "extracted netlist").read_text() for name in cells]
     netlist = folder / "cells.spice"

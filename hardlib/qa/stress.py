@@ -206,6 +206,7 @@ class Deck:
     cell: config.Cell
     devices: list
     instances: list
+    loads: dict
     run: spice.Run = None
 
 
@@ -227,7 +228,7 @@ def deck(environment, cell, devices, instances, loads, driver, settings, driver_
     run = spice.transient(f"{environment.corner.name} {cell.name} stress", environment.folder / cell.name,
                           environment.corner, circuit, stop, settings.max_step, vectors,
                           config.load_settings().step_limit, models=environment.models)
-    return Deck(cell, devices, instances, run)
+    return Deck(cell, devices, instances, loads, run)
 
 
 # Measurements
@@ -328,6 +329,22 @@ def schematic_of(name):
     return netlist.read_subckts(path).get(name) if path.is_file() else None
 
 
+def driver_ramp(environment, driver):
+    """Length of the straight ramp into the driver, from the library's fastest edge in the driver's Liberty."""
+    edge = bench.first_slew(bench.liberty_cell(environment.liberty, driver.name), driver.outputs[0])
+    return edge * config.load_settings().ramp_per_slew
+
+
+def cell_deck(environment, settings, subckt, cell, driver, ramp):
+    """The deck of one cell with its outputs at min_capacitance, or None for a cell with no device."""
+    devices = rated_devices(subckt, settings.rated, schematic_of(cell.name))
+    if not devices:
+        return None
+    liberty = bench.liberty_cell(environment.liberty, cell.name)
+    loads = {pin: bench.pin_figure(liberty, pin, "min_capacitance") * PF for pin in cell.outputs}
+    return deck(environment, cell, devices, plan(cell, environment.corner, liberty), loads, driver, settings, ramp)
+
+
 def run(environment, settings=None):
     settings = settings or load_settings()
     subckts = netlist.read_subckts(environment.netlist)
@@ -337,22 +354,18 @@ def run(environment, settings=None):
         raise QaError(f"the driver {settings.driver} is no cell of the library")
     driver = by_name[settings.driver]
     check_driver(driver)
-    edge = bench.first_slew(bench.liberty_cell(environment.liberty, driver.name), driver.outputs[0])
-    environment.say(f"3.3 V inputs through {driver.name} driven by a {edge / PS:.4g} ps edge, 1.2 V inputs by a "
+    ramp = driver_ramp(environment, driver)
+    environment.say(f"3.3 V inputs through {driver.name} driven by a {ramp / PS:.4g} ps ramp, 1.2 V inputs by a "
                     f"{settings.ramp / PS:g} ps ramp, outputs at their min_capacitance")
 
     # Plan every cell with devices
-    ramp_per_slew = config.load_settings().ramp_per_slew
     decks = []
     for cell in cells:
-        devices = rated_devices(subckts[cell.name], settings.rated, schematic_of(cell.name))
-        if not devices:
+        item = cell_deck(environment, settings, subckts[cell.name], cell, driver, ramp)
+        if item is None:
             environment.say(f"{cell.name} has no device to stress")
-            continue
-        liberty = bench.liberty_cell(environment.liberty, cell.name)
-        loads = {pin: bench.pin_figure(liberty, pin, "min_capacitance") * PF for pin in cell.outputs}
-        instances = plan(cell, environment.corner, liberty)
-        decks.append(deck(environment, cell, devices, instances, loads, driver, settings, edge * ramp_per_slew))
+        else:
+            decks.append(item)
     if not decks:
         raise QaError("no cell of the library has a device to stress")
     environment.run_all([item.run for item in decks])
