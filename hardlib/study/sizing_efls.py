@@ -19,6 +19,7 @@ from hardlib.char import CharError, measure, phases, spice
 from hardlib.char import settings as config
 from hardlib.layout.cells import Row
 from hardlib.layout.pcells import MosStack
+from hardlib.qa import input_kick as kick
 
 GENERATOR = "hardlib/study/sizing_efls.py"
 SCHEMATIC = tech.ROOT / "cells" / "mvh_lsefls_x1.spice"
@@ -287,26 +288,9 @@ def converts(time, output, vdd):
 
 
 def input_kick(time, wave, vddl):
-    """Greatest distance of the input net from its new rail over both edges, as a share of VDDL.
-
-    Each edge is followed until the net first comes within ARRIVED of its rail and then first turns
-    back; the kick is the greatest distance from that turn to the end of the level, so a bump that
-    starts before the net has settled is still counted in full.
-    """
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    kicks = []
-    for start, stop, high in ((LEVEL, 2 * LEVEL, 1), (2 * LEVEL, 3 * LEVEL, 0)):
-        rail = vddl * high
-        near = rail - ARRIVED * vddl if high else rail + ARRIVED * vddl
-        arrived = measure.crossing(time, wave, near, bool(high), start, stop, "input A")
-        inside = (time >= arrived) & (time <= stop)
-        distance = np.abs(wave[inside] - rail)
-        if distance.size == 0:
-            raise measure.MeasureError(f"input A has no time point between {arrived * 1e9:.4g} ns and {stop * 1e9:.4g} ns")
-        turns = np.flatnonzero(np.diff(distance) > 0)
-        first = int(turns[0]) if turns.size else distance.size - 1
-        kicks.append(float(np.max(distance[first:])) / vddl)
-    return measure.greatest(kicks, lambda value: value, "input edge")
+    """Greatest kick of the input net over the rising and the falling level, as a share of VDDL."""
+    edges = ((LEVEL, 2 * LEVEL, True), (2 * LEVEL, 3 * LEVEL, False))
+    return kick.input_kick(time, wave, vddl, edges, "input A", ARRIVED).share
 
 
 def voltage(waves, name, index):
