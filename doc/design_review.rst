@@ -19,7 +19,11 @@ and the Verilog models, through ``logic``, ``liberty``, ``arcs`` and
 ``routed`` and the kit's precheck. The first half of step 4 adds the EF-LS
 shifter mvh_lsefls_x1 with its sizing study, its level-shifter Liberty, its
 place in the block and the planted fault efls_diode_removed, which the
-``faults`` check catches. The last column gives the test or run that
+``faults`` check catches. Its second part adds the stress, VDDL-sweep and
+input-kick benches behind the rows rated_hv, convert_margin_efls and
+input_kick_efls, which ``spec`` judges at tt and ss. The redraw of the EF-LS
+with two diode drops and the static bench are still to come. The last
+column gives the test or run that
 covers each finding, or the step of the Order of work that builds it and the
 pending rows that stay open until then.
 
@@ -55,9 +59,13 @@ pending rows that stay open until then.
        carries its Liberty min_capacitance, and only the 1.2 V shifter
        inputs get 30 ps ramps. The limit stays 3.6 V, and the fast corner
        stays open.
-     - The stress bench and its rated_hv row, with the hand check on one
-       inverter chain. Step 4 builds them, and ``hardlib:spec:rated_hv`` and
-       ``plan:bench:stress`` stay pending until then.
+     - The stress bench (``hardlib/qa/stress.py``) in the rated_hv row at tt
+       and ss. It drives each 3.3 V input through mvh_inv_x1 until
+       mvh_inv_x4 is drawn. On mvh_inv_x1 it measures 3.476 V at tt and
+       3.170 V at ss, and ``tests/test_qa_stress_hand.py`` holds the
+       overshoot within 0.8 to 1.25 of a hand calculation on the inverter
+       chain. The row fails at tt on mvh_lsefls_x1 (3.832 V, see U1), so
+       ``hardlib:spec:rated_hv`` stays pending.
    * - R3
      - high
      - One inverter drives the reset devices of both latches of the
@@ -134,9 +142,11 @@ pending rows that stay open until then.
        a buffer, whose ratio is 1.00 and whose bump is 0.081 of VDDL at tt
        in the schematic run. The arcs check passes on the buffered cell at
        tt and ss, and its Liberty states a max_capacitance of 86.8 fF. The
-       input_kick bench judges the row on the extracted cell in the second
-       half of step 4, and ``hardlib:spec:input_kick_efls`` stays pending
-       until then.
+       input-kick bench (``hardlib/qa/input_kick.py``) judges the row on the
+       extracted cell with sg13g2_buf_1 on VDDL driving A and 86.8 fF on Y.
+       It measures 0.078 at tt and 0.073 at ss, both on the falling edge,
+       and ``tests/test_qa_input_kick.py`` holds the tt figure within 0.7 to
+       1.4 of a charge-balance estimate.
    * - R8
      - medium
      - The planned Q = C·V/2 cross-check differed from a correct bench by
@@ -235,8 +245,8 @@ is built and the case is run.
        run (stage ``limits``). It fails on any output load outside
        min_capacitance or max_capacitance and any input slew past
        max_transition, with its cases in ``tests/test_block_limits.py``. The
-       stress bench comes in step 4, and ``review:S4`` stays pending until
-       then.
+       stress bench loads each output with its Liberty min_capacitance and
+       fails on an output without one.
 
 Cases of the third review
 -------------------------
@@ -405,15 +415,18 @@ schematic with every body connected as it is drawn, and found three limits of
 the circuit on thick-oxide devices.
 
 * With two diode drops the virtual supply sits about 1.5 V under the body of
-  MP2, whose body is in the row's VDD well. MP2 then cannot lift B when A
-  falls, and no two-drop candidate converts a falling input at ss.
+  MP2, whose body is in the row's VDD well. MP2 then lifts B slowly when A
+  falls, and no two-drop candidate converted a falling input at ss within
+  the study's 20 ns window. The fourth review (U2) traced this to the
+  window, not to the circuit.
 * With one drop MP2 still conducts with A high. The drawn sizing (MP2 0.5 um
   wide and 1.0 um long) draws 191 nA from VDD at tt, and the longest MP2 of
   the grid (2.0 um) still draws 99 nA at a slower falling edge.
 * Every candidate's greatest terminal voltage at tt is 3.63 V to 3.86 V,
   over the 3.6 V of rated_hv, when a fast edge on A couples into B. The
-  stress bench judges this on the extracted cell in the second half of
-  step 4, and ``hardlib:spec:rated_hv`` stays pending until then.
+  stress bench confirms this on the extracted cell. It measures 3.832 V
+  between the gate and the body of MN3 at tt, while A rises to 1.32 V in
+  30 ps, so ``hardlib:spec:rated_hv`` stays pending.
 
 The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch)
 removes MN1 from the schematic and the assembler of a copy. The virtual

@@ -161,6 +161,58 @@ The rising output limits max_capacitance (77.5 fF, against 117.4 fF for the fall
 
 tests/test_crosscheck.py compares the figures that `signoff run` does not simulate again with a second simulation or with the tables. It drives max_capacitance in a deck of its own at ss and measures the rising slew against max_transition, and it checks that the fastest edge starts the slew index and that each Verilog delay is the Liberty entry it names.
 
+## Specification benches
+
+`signoff run` judges each row of the locked specification (signoff/hardlib.limits.toml) at tt and ss. A row's figure comes from a bench of the project, which signoff runs once for each corner as the command of a `[[bench]]` entry in signoff/hardlib.toml. The bench includes the model and corner lines that signoff writes (`$SIGNOFF_HEADER`) and the extracted netlists of its cells (`$SIGNOFF_NETLIST`), runs ngspice through the characteriser's run pool, prints its progress, and prints each figure as `name = number`. A missing input, a failed run or a result it cannot read stops the bench with exit code 1, which fails the row. The benches are in hardlib/qa, and benches/ holds the settings of each.
+
+| Row | Figure | Bench | Cells |
+|---|---|---|---|
+| rated_hv | stress.max_hv_v | hardlib/qa/stress.py | every cell of cells/library.toml |
+| convert_margin_efls | vddl_sweep.efls_min_vddl_v | hardlib/qa/vddl_sweep.py | mvh_lsefls_x1 |
+| input_kick_efls | input_kick.efls_ratio | hardlib/qa/input_kick.py | mvh_lsefls_x1 |
+
+You run the benches outside signoff with `make benches`, or one bench at one corner with `make benches BENCH=stress CORNER=tt`. They then read the kit's models and build/extracted, and write their decks to build/qa.
+
+### Stress
+
+The stress bench applies every input transition of every cell, so each input rises and falls in every state of the other inputs. A 3.3 V input is driven by mvh_inv_x1, the strongest driver until mvh_inv_x4 is drawn. The driver's own input is a straight ramp at the library's fastest edge, the first point of the slew index. A 1.2 V input takes an ideal 30 ps ramp from 0 V to the corner's VDDL, and again to 1.32 V, the top of the `input_voltage_range` of its Liberty pin. Each output carries its Liberty min_capacitance, the least load you can connect. Each edge is followed for 20 ns at a step of at most 2 ps, and every output must end it within 2% of VDD of its rail.
+
+The bench takes each device's terminal nets from the extracted netlist and records the greatest voltage across any pair of its four terminals over the whole run. It names the device by its extracted name and the schematic device it matches, such as X1 (XMN3). It fails on a device model other than sg13_hv_nmos and sg13_hv_pmos (a kit resistor included), on a Liberty output without min_capacitance, and on a cell of cells/library.toml that is missing from its netlist. A new cell therefore joins the bench by its name in the bench's cell list in signoff/hardlib.toml.
+
+### VDDL sweep
+
+The sweep finds the lowest VDDL at which a shifter converts, by the rule of signoff's logic check: Y ends each edge within 10% of VDD of its rail. Each point is one deck with two instances. In one, A rises from a DC operating point with A low, and in the other A falls from a DC operating point with A high. Y must hold the old rail just before the edge and reach the new one 5 ns after it (`step_ns` in benches/vddl_sweep.toml). The logic check derives a longer step of its own from the Liberty, so the figure can only err high. A is driven by a straight ramp at the cell's first slew index, as in the logic check, and Y carries the Liberty max_capacitance. The search bisects 8 times between 0.5 V and the corner's VDDL and reports the lowest VDDL that converted, within 2.7 mV of the edge. A cell that does not convert at the corner's VDDL fails the bench. A shifter joins the sweep with a `[cell.NAME]` table in benches/vddl_sweep.toml and its name in the bench's cell list.
+
+### Input kick
+
+The input-kick bench drives A through the kit's sg13g2_buf_1 powered from VDDL, whose own input takes a 30 ps ramp, and loads Y with the Liberty max_capacitance. One instance rises from its DC state with A low and one falls from its DC state with A high, and each is followed for 20 ns. The kick of an edge is the greatest distance of A from its new rail after A has first come within 10% of VDDL of that rail and turned back, as a share of VDDL. The figure is the greater of the two edges. The sizing study uses the same measurement.
+
+### Figures
+
+These figures come from the `signoff run` of the CI run listed under Build times.
+
+| Row | tt | ss | Limit |
+|---|---|---|---|
+| rated_hv | 3.832 V, X1 (XMN3) gate to body, A rising to 1.32 V | 3.570 V, the same device and edge | at most 3.6 V |
+| convert_margin_efls | 0.806 V | 0.795 V | at most 0.97 V |
+| input_kick_efls | 0.078, on the falling edge | 0.073, on the falling edge | at most 0.25 |
+
+rated_hv fails at tt on mvh_lsefls_x1, so it stays in signoff/pending. When A rises in 30 ps, the edge couples through the gates of MN2 and MP2 into B, which rises past VDD, and MN3 sees B between its gate and its body. The same edge to the corner's VDDL gives 3.818 V. mvh_inv_x1 reaches 3.476 V at tt and 3.170 V at ss, where its input overshoots VDD as the driver's output starts to fall. The redraw of the EF-LS in step 4 of the plan adds capacitance on B and V against this (finding U1 of the design review).
+
+The falling edge of A sets the input kick. B rises, MN3 turns on, and OUT returns its charge into A, whose bump peaks 1.3 ns after the edge at tt and 2.7 ns after it at ss. The charge drawn through A on that edge, 52.3 fC at tt, is the Liberty's falling pin capacitance of A (43.6 fF) times VDDL.
+
+### Cross-checks
+
+signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The numbers below come from the test runs of the CI run listed under Build times.
+
+| Figure | Bench | Second method | Test, and what fails it |
+|---|---|---|---|
+| Overshoot of the driven input of mvh_inv_x1 over VDD | 0.176 V at tt, 0.170 V at ss | 0.192 V and 0.184 V by hand. The driver's PMOS holds its output at VDD through its on-resistance (2.49 kOhm at tt) while the rising input couples C_gd dV/dt into it (1.88 fF of 7.49 fF on the node). The node charges with the time constant of that resistance and the node's capacitance until the input reaches the driver's switching threshold | tests/test_qa_stress_hand.py, outside 0.8 to 1.25 of the hand result, or an overshoot below 0 V or on the wrong edge |
+| Lowest working VDDL at ss | 0.795 V | a deck of the test's own converts at that VDDL and fails 20 mV under it | tests/test_qa_vddl_sweep.py |
+| Input kick at tt | 0.078 | 0.090 from a charge balance at OUT's steepest fall: the current that OUT, MP3 and the rising B and V push into A, against the sink current of sg13g2_buf_1 (967 Ohm) | tests/test_qa_input_kick.py, outside 0.7 to 1.4 of the estimate |
+
+The charge balance of the input kick takes the slopes of OUT, OUT_N, B and V and the current of MP3 from a finer transient of the same circuit, so it is independent of the waveform of A but not of the simulation. The plain charge-sharing estimate from OUT's own capacitance comes to 0.046, because OUT_N rises while OUT falls and MP3 still supplies current.
+
 ## Housekeeping block
 
 The housekeeping block is a real routed block that uses every row cell of the library, so `signoff run` can judge the cells placed, abutted and routed (its `routed` check). Every later cell joins it in the change that draws the cell.
@@ -298,10 +350,12 @@ signoff/pending lists every figure that is not met yet and every cell, bench, st
 | Folder | Contents |
 |---|---|
 | tech/ | row template, rule table, layer table, characterisation settings |
+| benches/ | settings of the specification's benches |
 | cells/ | one hand-written schematic per cell, and library.toml with each cell's function |
 | hardlib/layout/ | PCells and cell assemblers |
 | hardlib/char/ | bench writer, ngspice run pool, measurements and characterisation phases |
 | hardlib/views/ | LEF, Liberty and Verilog writers, with the jinja2 templates in templates/ |
+| hardlib/qa/ | the specification's benches, their signoff environment and a SPICE netlist reader |
 | hardlib/logic.py | reader of Liberty functions, shared by the characteriser and the view writers |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty files and Verilog models |
 | signoff/ | sign-off configuration, the locked specification, the pending list |
