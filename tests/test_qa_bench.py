@@ -99,3 +99,25 @@ def test_liberty_units_refused(tmp_path, old, new, message):
     with pytest.raises(QaError, match=message):
         bench.liberty_cell(path, "mvh_inv_x1")
     assert bench.liberty_cell(tech.ROOT / "lib" / "mvh_tt.lib", "mvh_inv_x1").name == "mvh_inv_x1"
+
+
+def test_cell_entries_read():
+    print("checking that each [cell.NAME] table is read with its figure")
+    data = {"cell": {"mvh_a": {"figure": "a_min_v", "step_ns": 5}, "mvh_b": {"figure": "b_min_v", "step_ns": 6}}}
+    assert bench.cell_entries(data, ("figure", "step_ns"), "settings") == data["cell"]
+
+
+@pytest.mark.parametrize("cells, message", [
+    (None, "'cell' must hold a table for each cell"),
+    ({}, "'cell' must hold a table for each cell"),
+    ({"mvh_a": "a_min_v"}, r"\[cell.mvh_a\]: must be a table"),
+    ({"mvh_a": {"figure": "a min v"}}, "must be lower-case letters"),
+    ({"mvh_a": {"figure": "A_min_v"}}, "must be lower-case letters"),
+    ({"mvh_a": {"figure": "a_min_v"}, "mvh_b": {"figure": "a_min_v"}}, "is also the figure of mvh_a"),
+    ({"mvh_a": {"figure": "a_min_v", "limit": 1}}, "unknown keys limit"),
+    ({"mvh_a": {}}, "missing keys figure"),
+])
+def test_cell_entries_refused(cells, message):
+    print(f"checking that cell tables {cells} fail with '{message}'")
+    with pytest.raises(QaError, match=message):
+        bench.cell_entries({} if cells is None else {"cell": cells}, ("figure",), "settings")

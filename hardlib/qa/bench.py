@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -17,6 +18,7 @@ BENCHES = tech.ROOT / "benches"
 LIBERTY = "build/lib/mvh_{corner}.lib"
 NETLISTS = tech.ROOT / "build" / "extracted"
 OUT = tech.ROOT / "build" / "qa"
+FIGURE_NAME = re.compile(r"[a-z][a-z0-9_]*")
 
 # Corner keys that signoff sets for a command, against the locked corner of the same name
 SIGNOFF_KEYS = {"SIGNOFF_PROCESS": "process", "SIGNOFF_VDD": "vdd", "SIGNOFF_TEMP": "temp", "SIGNOFF_RES": "res",
@@ -147,6 +149,26 @@ def word(table, key, where):
     if not isinstance(value, str) or not value:
         raise QaError(f"{where}: '{key}' must be a non-empty string, found {value!r}")
     return value
+
+
+def cell_entries(data, keys, where):
+    """The [cell.NAME] tables of a bench's settings, each with exactly the keys given and a figure of its own."""
+    cells = data.get("cell")
+    if not isinstance(cells, dict) or not cells:
+        raise QaError(f"{where}: 'cell' must hold a table for each cell, found {cells!r}")
+    figures = {}
+    for name, entry in cells.items():
+        place = f"{where} [cell.{name}]"
+        if not isinstance(entry, dict):
+            raise QaError(f"{place}: must be a table, found {entry!r}")
+        check_keys(entry, keys, place)
+        figure = word(entry, "figure", place)
+        if not FIGURE_NAME.fullmatch(figure):
+            raise QaError(f"{place}: figure '{figure}' must be lower-case letters, digits and underscores")
+        if figure in figures:
+            raise QaError(f"{place}: figure {figure} is also the figure of {figures[figure]}")
+        figures[figure] = name
+    return cells
 
 
 # Liberty

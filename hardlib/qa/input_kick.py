@@ -1,7 +1,6 @@
 """Input kick bench."""
 
 import dataclasses
-import re
 import sys
 from pathlib import Path
 
@@ -19,7 +18,6 @@ STDCELL = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DRIVER = "sg13g2_buf_1"
 DRIVER_PORTS = ("X", "A", "VDD", "VSS")
 KEYS = ("ramp_ps", "window_ns", "max_step_ps", "cell")
-FIGURE = re.compile(r"[a-z][a-z0-9_]*")
 PS, NS, FF, FC, PF = 1e-12, 1e-9, 1e-15, 1e-15, 1e-12
 
 # An edge has arrived once the net is within this share of its swing from the new rail
@@ -101,21 +99,7 @@ def read_settings(path=SETTINGS):
         raise QaError(f"{where}: the ramp of {ramp / PS:g} ps does not end inside the window of {window / NS:g} ns")
     if max_step >= window:
         raise QaError(f"{where}: max_step_ps {max_step / PS:g} is not shorter than the window")
-    cells = data["cell"]
-    if not isinstance(cells, dict) or not cells:
-        raise QaError(f"{where}: 'cell' must hold one table for each cell, found {cells!r}")
-    figures = {}
-    for name, entry in cells.items():
-        place = f"{where} [cell.{name}]"
-        if not isinstance(entry, dict):
-            raise QaError(f"{place}: must be a table, found {entry!r}")
-        bench.check_keys(entry, ("figure",), place)
-        figure = bench.word(entry, "figure", place)
-        if not FIGURE.fullmatch(figure):
-            raise QaError(f"{place}: figure '{figure}' must be lower-case letters, digits and underscores")
-        figures[name] = figure
-    if len(set(figures.values())) != len(figures):
-        raise QaError(f"{where}: two cells print the same figure")
+    figures = {name: entry["figure"] for name, entry in bench.cell_entries(data, ("figure",), where).items()}
     return Settings(ramp, window, max_step, figures, path)
 
 

@@ -2,7 +2,6 @@
 
 import dataclasses
 import itertools
-import re
 import sys
 from pathlib import Path
 
@@ -22,7 +21,6 @@ LEAD = 0.1e-9
 POINTS = 1000
 # The Liberty writer states capacitance in pF
 PICOFARAD = 1e-12
-FIGURE = re.compile(r"[A-Za-z_]\w*")
 
 
 # Settings
@@ -53,23 +51,8 @@ def read_settings(path=SETTINGS):
     bench.check_keys(data, ("lowest_vddl_v", "steps", "cell"), str(path))
     lowest = bench.positive(data, "lowest_vddl_v", path)
     steps = bench.count(data, "steps", path)
-    table = data["cell"]
-    if not isinstance(table, dict) or not table:
-        raise QaError(f"{path}: 'cell' must hold a table for each cell, found {table!r}")
-
-    cells, figures = {}, {}
-    for name, entry in table.items():
-        where = f"{path} [cell.{name}]"
-        if not isinstance(entry, dict):
-            raise QaError(f"{where}: must be a table, found {entry!r}")
-        bench.check_keys(entry, ("figure", "step_ns"), where)
-        figure = bench.word(entry, "figure", where)
-        if not FIGURE.fullmatch(figure):
-            raise QaError(f"{where}: figure '{figure}' is not a name of letters, digits and underscores")
-        if figure in figures:
-            raise QaError(f"{where}: figure {figure} is also the figure of {figures[figure]}")
-        figures[figure] = name
-        cells[name] = CellEntry(figure, bench.positive(entry, "step_ns", where) * 1e-9)
+    cells = {name: CellEntry(entry["figure"], bench.positive(entry, "step_ns", f"{path} [cell.{name}]") * 1e-9)
+             for name, entry in bench.cell_entries(data, ("figure", "step_ns"), path).items()}
     return Settings(lowest, steps, cells, path)
 
 

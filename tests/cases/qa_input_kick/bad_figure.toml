@@ -1,3 +1,4 @@
+# Input kick settings whose figure name holds a space
 ramp_ps = 30
 window_ns = 20
 max_step_ps = 20

@@ -1,3 +1,4 @@
+# Input kick settings whose window is a word
 ramp_ps = 30
 window_ns = "twenty"
 max_step_ps = 20

@@ -1,3 +1,4 @@
+# Input kick settings without a window
 ramp_ps = 30
 max_step_ps = 20
 

@@ -1,3 +1,4 @@
+# Input kick settings with a key the bench does not know
 ramp_ps = 30
 window_ns = 20
 max_step_ps = 20
