@@ -189,7 +189,7 @@ The input-kick bench drives A through the kit's sg13g2_buf_1 powered from VDDL, 
 
 ### Figures
 
-These figures come from the `signoff run` of the CI run listed under Build times.
+These figures come from the `signoff run` of both CI runs listed under Build times, which gave the same figures.
 
 | Row | tt | ss | Limit |
 |---|---|---|---|
@@ -203,7 +203,7 @@ The falling edge of A sets the input kick. B rises, MN3 turns on, and OUT return
 
 ### Cross-checks
 
-signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The numbers below come from the test runs of the CI run listed under Build times.
+signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The numbers below come from runs of the three tests with `pytest -s` in the clean clone of ffe9328.
 
 | Figure | Bench | Second method | Test, and what fails it |
 |---|---|---|---|
@@ -303,23 +303,33 @@ tests/test_crosscheck.py adds the extracted capacitance of the net stored_0 and 
 
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit def4d4c, one on the 8-core development machine and one limited to two of its cores with `taskset -c 0,1`. Both ended with `SIGNOFF OPEN` and exit code 0. `signoff run` includes the fault run of efls_diode_removed, which took 5 s and 6 s. The sizing study (`make study`) is not part of CI, and the benches of the specification are not built yet.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones with an empty HOME. One ran on the 8-core development machine on commit ee88395, and one was limited to two of its cores with `taskset -c 0,1` on commit ffe9328, which differs from ee88395 only in how the benches read their settings. Both ended with `SIGNOFF OPEN` and exit code 0. `signoff run` includes the three benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`) is not part of CI.
 
 | Stage | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| gds | 0.7 | 1.0 |
-| lef | 1.0 | 1.1 |
-| extract | 3.9 | 4.5 |
-| char | 28.7 | 40.5 |
-| lib | 0.8 | 0.8 |
-| verilog | 0.9 | 1.0 |
-| block | 3.3 | 3.3 |
-| test | 32.9 | 39.3 |
+| gds | 1.1 | 0.8 |
+| lef | 1.5 | 1.1 |
+| extract | 4.7 | 4.7 |
+| char | 39.3 | 47.8 |
+| lib | 0.8 | 1.2 |
+| verilog | 1.1 | 1.8 |
+| block | 3.4 | 3.5 |
+| test | 62.8 | 65.6 |
 | kept | 0.1 | 0.1 |
-| limits | 0.8 | 0.9 |
-| precheck | 33.1 | 114.2 |
-| signoff | 20.5 | 56.8 |
-| whole .ci/run | 128 | 265 |
+| limits | 1.0 | 1.1 |
+| precheck | 52.9 | 134.3 |
+| signoff | 33.7 | 86.0 |
+| whole .ci/run | 205 | 350 |
+
+Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cores in the clean clone of ffe9328, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time.
+
+| Bench | tt (s) | ss (s) |
+|---|---|---|
+| stress | 11.2 | 8.4 |
+| vddl_sweep | 9.1 | 9.0 |
+| input_kick | 2.8 | 2.7 |
+
+The test stage grew from 39.3 s in the 2-core run on def4d4c to 65.6 s with the benches, because their tests run each bench and its cross-check once. pytest runs one test at a time, so the test stage takes about as long on eight cores.
 
 mvh_lsefls_x1 doubles the characterisation time. Its max_capacitance search at ss took 11.3 s on two cores, and its tables took about 5 s at each corner.
 
