@@ -146,6 +146,10 @@ def test_side_inputs_follow_their_supply():
     assert "vvdd_0 vdd_0 0 3.3" in lines and "cy_0 y_0 0 5e-15" in lines
     assert lines[0] == "xdut0 a_0 b_0 y_0 vdd_0 0 cell_n"
 
+    print("checking that an output that may stay open, at a min_capacitance of zero, gets no capacitor")
+    lines = stress.instance_lines(cell, tt(), instance, 0, {"Y": 0.0}, None, 50e-12, settings)
+    assert not any(line.startswith("cy_0") for line in lines)
+
 
 def test_inverting_driver_takes_the_opposite_edge():
     print("checking that an inverting driver's own input falls first, so the driven node rises first")

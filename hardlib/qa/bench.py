@@ -226,11 +226,11 @@ def first_slew(cell, pin):
 
 # Command line
 
-def figure(name, value, unit_scale=1.0):
+def figure(name, value):
     """Print a figure as signoff reads it."""
     if not math.isfinite(value):
         raise QaError(f"figure {name} is {value}, not a finite number")
-    print(f"{name} = {value / unit_scale:.6g}", flush=True)
+    print(f"{name} = {value:.6g}", flush=True)
 
 
 def main(bench, measure, cells_of, argv=None):

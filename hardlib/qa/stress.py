@@ -166,7 +166,8 @@ def instance_lines(cell, corner, instance, index, loads, driver, driver_ramp, se
             lines += driver_lines(driver, corner, index, name, driver_ramp, settings)
         else:
             lines.append(f"v{name} {name} 0 pwl({ramp(0.0, instance.swing, settings.ramp, settings.window)})")
-    lines += [f"c{pin.lower()}_{index} {pin.lower()}_{index} 0 {loads[pin]:.9g}" for pin in cell.outputs]
+    lines += [f"c{pin.lower()}_{index} {pin.lower()}_{index} 0 {loads[pin]:.9g}" for pin in cell.outputs
+              if loads[pin] > 0]
     return lines
 
 
