@@ -18,7 +18,7 @@ CHAR_SOURCES := $(wildcard hardlib/char/*.py) tech/characterisation.toml cells/l
 LIBERTY_SOURCES := hardlib/views/liberty.py $(wildcard hardlib/views/templates/*.j2) tech/characterisation.toml cells/library.toml $(CELLS:%=cells/%.spice)
 VERILOG_SOURCES := hardlib/views/verilog.py $(wildcard hardlib/views/templates/*.j2) cells/library.toml
 
-BENCHES := stress vddl_sweep input_kick
+BENCHES := stress vddl_sweep input_kick static
 BENCH ?= $(BENCHES)
 
 BLOCK := housekeeping

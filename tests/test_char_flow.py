@@ -168,27 +168,28 @@ def test_shifter_measured_on_its_own_swing(tmp_path):
     record = phases.pins(context, "mvh_test_shifter", "ss")
     assert record["pins"]["A"]["supply"] == "VDDL" and record["pins"]["Y"]["supply"] == "VDD"
     waves = spice.read_waves(context.folder(corner, cell, "pin_A") / "waves.txt",
-                             ["time", "v(a_0)", "i(va_0)", "i(vvdd_0)"])
+                             ["time", "v(a_0)", "i(va_0)", "i(vvdd_0)", "v(a_1)", "i(va_1)", "i(vvdd_1)"])
     assert max(waves["v(a_0)"]) == pytest.approx(1.08, abs=1e-6)
-    plan = bench.timing(context.settings, phases.QUICK_SLEW, context.settle())
-    for edge, key in ((0, "rise_capacitance_pf"), (1, "fall_capacitance_pf")):
-        charge = abs(measure.excess_charge(waves["time"], waves["i(va_0)"], *plan.window(edge)))
+    assert waves["v(a_1)"][0] == pytest.approx(1.08, abs=1e-6) and waves["v(a_1)"][-1] == pytest.approx(0, abs=1e-6)
+    plan = bench.timing(context.settings, phases.QUICK_SLEW, context.settle(cell))
+    for number, key in ((0, "rise_capacitance_pf"), (1, "fall_capacitance_pf")):
+        charge = abs(measure.excess_charge(waves["time"], waves[f"i(va_{number})"], *plan.window))
         print(f"{key}: {record['pins']['A'][key] * 1e3:.4g} fF from {charge * 1e15:.4g} fC")
         assert record["pins"]["A"][key] * 1e-12 == pytest.approx(charge / 1.08, rel=1e-5)
 
     print("checking the shifter's delays run from A at 0.54 V to Y at 1.5 V")
     probe = bench.Probe("A", (), (("Y", 5e-15),), "Y")
     run = bench.edges("shifter delay", tmp_path / "delay", cell, corner, context.settings, [probe], 0.1e-9,
-                      context.settle())
+                      context.settle(cell))
     spice.run_all([run], 1)
     edges = bench.measure_edges(run, cell, corner, context.settings)[0]
-    time, source, sink = run.results["time"], run.results["v(a_0)"], run.results["v(y_0)"]
-    for edge, rising in ((0, True), (1, False)):
-        start, stop = run.plan.window(edge)
+    time, (start, stop) = run.results["time"], run.plan.window
+    for number, rising in ((0, True), (1, False)):
+        source, sink = run.results[f"v(a_{number})"], run.results[f"v(y_{number})"]
         begin = measure.crossing(time, source, 0.54, rising, start, stop, "A")
         end = measure.crossing(time, sink, 1.5, rising, start, stop, "Y")
-        print(f"{'rising' if rising else 'falling'} delay {edges[edge]['delay'] * 1e9:.4g} ns")
-        assert edges[edge]["output_rising"] is rising and edges[edge]["delay"] == pytest.approx(end - begin, rel=1e-9)
+        print(f"{'rising' if rising else 'falling'} delay {edges[number]['delay'] * 1e9:.4g} ns")
+        assert edges[number]["output_rising"] is rising and edges[number]["delay"] == pytest.approx(end - begin, rel=1e-9)
 
 
 @pytest.mark.parametrize("supply, message", [("VDD", "pin A was measured on VDD, but .* puts it on VDDL"),

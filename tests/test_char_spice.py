@@ -154,15 +154,16 @@ def deck_sources(run):
 
 @pytest.mark.parametrize("corner_name, vddl, vdd", [("tt", 1.2, 3.3), ("ss", 1.08, 3.0)])
 def test_shifter_deck_levels(tmp_path, corner_name, vddl, vdd):
-    print(f"checking the decks of the test shifter at {corner_name} drive A from 0 to {vddl} V and VDD at {vdd} V")
+    print(f"checking the decks of the test shifter at {corner_name} drive A from 0 to {vddl} V and back "
+          f"in two instances, with VDD at {vdd} V")
     context = phases.make_context(out=tmp_path, netlists=CASES / "char_netlists",
                                   library=CASES / "char_shifter_library.toml")
     cell, corner = context.cell("mvh_test_shifter"), context.corner(corner_name)
     probe = bench.Probe("A", (), (("Y", 2e-15),), "Y")
     edges = bench.edges("shifter edges", tmp_path / "edges", cell, corner, context.settings, [probe], 50e-12, 1e-9)
     sources = deck_sources(edges)
-    assert sources["va_0"] == [0.0, 0.0, vddl, vddl, 0.0]
-    assert sources["vvdd_0"] == [vdd]
+    assert sources["va_0"] == [0.0, 0.0, vddl] and sources["va_1"] == [vddl, vddl, 0.0]
+    assert sources["vvdd_0"] == sources["vvdd_1"] == [vdd]
 
     print("checking the leakage deck holds A at 0 V and at VDDL")
     leakage = bench.leakage("shifter leakage", tmp_path / "leakage", cell, corner, [{"A": 0}, {"A": 1}])

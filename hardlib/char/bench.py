@@ -4,16 +4,18 @@ import dataclasses
 
 from hardlib.char import CharError, logic, measure, spice
 
-# The first edge waits this long after the operating point, so every window starts from rest.
+# Each edge waits this long after the operating point.
 LEAD = 0.1e-9
-# An output must end each window within this share of its swing from the rail it heads for.
+# An output must rest in the operating point and end the window within this share of its swing from its rail.
 SETTLED = 0.02
-POINTS = 1000
+# The longest time step is the window over this count.
+POINTS = 500
 
 
 @dataclasses.dataclass(frozen=True)
 class Probe:
-    """One instance of the cell: the input it toggles from 0 to 1 and back, the levels of the other inputs and its loads."""
+    """A case of the cell: the input it toggles both ways, the levels of the other inputs and its loads.
+    It becomes two instances, one whose input rises and one whose input falls."""
 
     toggled: str
     levels: tuple
@@ -27,13 +29,23 @@ class Timing:
     ramp: float
     settle: float
 
-    def window(self, edge):
-        start = LEAD + edge * (self.ramp + self.settle)
-        return start, start + self.ramp + self.settle
+    @property
+    def window(self):
+        """(start, stop) of the single window that holds both edges."""
+        return LEAD, LEAD + self.ramp + self.settle
 
     @property
     def stop(self):
-        return self.window(1)[1]
+        return self.window[1]
+
+
+# Edges of a probe in the order measure_edges gives them: the input rises, then falls.
+EDGES = (True, False)
+
+
+def instance_index(probe, rising):
+    """Index of the instance of a probe whose input rises or falls."""
+    return 2 * probe + (0 if rising else 1)
 
 
 def netlist_line(cell):
@@ -62,10 +74,11 @@ def instance(cell, corner, index, levels, loads, driven=None):
     return lines
 
 
-def ramp_points(rails, timing):
+def ramp_points(rails, timing, rising):
+    """One ramp from the rail the input rests at in the operating point to the other rail."""
     low, high = rails
-    (first, _), (second, _) = timing.window(0), timing.window(1)
-    points = [(0, low), (first, low), (first + timing.ramp, high), (second, high), (second + timing.ramp, low)]
+    start, end = (low, high) if rising else (high, low)
+    points = [(0, start), (LEAD, start), (LEAD + timing.ramp, end)]
     return " ".join(f"{at:.12g} {volts:.9g}" for at, volts in points)
 
 
@@ -74,19 +87,22 @@ def timing(settings, slew, settle):
 
 
 def edges(label, folder, cell, corner, settings, probes, slew, settle):
-    """A transient run of the probes, all driven by the same edges."""
+    """A transient run of the probes, all driven by the same edge. Each probe is two instances, so every
+    edge starts from the DC operating point with the toggled input at its level before the edge."""
     plan = timing(settings, slew, settle)
     circuit, vectors = [netlist_line(cell)], []
     for index, probe in enumerate(probes):
         levels = dict(probe.levels)
         if set(levels) | {probe.toggled} != set(cell.inputs):
             raise CharError(f"{label}: probe {index} does not set every input of {cell.name}")
-        driven = {probe.toggled: ramp_points(cell.rails(probe.toggled, corner), plan)}
-        circuit += instance(cell, corner, index, levels, dict(probe.loads), driven)
-        vectors += [f"v({probe.toggled.lower()}_{index})", f"i(v{probe.toggled.lower()}_{index})"]
-        vectors += [f"i(v{port.lower()}_{index})" for port in cell.powered(corner)]
-        if probe.watch:
-            vectors.append(f"v({probe.watch.lower()}_{index})")
+        for rising in EDGES:
+            number = instance_index(index, rising)
+            driven = {probe.toggled: ramp_points(cell.rails(probe.toggled, corner), plan, rising)}
+            circuit += instance(cell, corner, number, levels, dict(probe.loads), driven)
+            vectors += [f"v({probe.toggled.lower()}_{number})", f"i(v{probe.toggled.lower()}_{number})"]
+            vectors += [f"i(v{port.lower()}_{number})" for port in cell.powered(corner)]
+            if probe.watch:
+                vectors.append(f"v({probe.watch.lower()}_{number})")
     run = spice.transient(label, folder, corner, circuit, plan.stop, plan.stop / POINTS, vectors, settings.step_limit)
     run.plan, run.probes = plan, tuple(probes)
     return run
@@ -101,52 +117,59 @@ def measure_edges(run, cell, corner, settings):
 
 
 def each_edge(run, cell, corner, settings):
-    waves, plan = run.results, run.plan
-    time = waves["time"]
+    waves = run.results
+    time, (start, stop) = waves["time"], run.plan.window
     for index, probe in enumerate(run.probes):
-        source = waves[f"v({probe.toggled.lower()}_{index})"]
         source_rails = cell.rails(probe.toggled, corner)
         results = []
-        for edge in (0, 1):
-            start, stop = plan.window(edge)
-            rising = edge == 0
+        for rising in EDGES:
+            number = instance_index(index, rising)
             result = {
                 "input_rising": rising,
                 # A source's current flows into its positive node, so the charge it delivers is the negative.
-                "input_charge": -measure.excess_charge(time, waves[f"i(v{probe.toggled.lower()}_{index})"], start, stop),
-                "supply_energy": -sum(measure.energy(time, waves[f"i(v{port.lower()}_{index})"], volts, start, stop)
+                "input_charge": -measure.excess_charge(time, waves[f"i(v{probe.toggled.lower()}_{number})"], start, stop),
+                "supply_energy": -sum(measure.energy(time, waves[f"i(v{port.lower()}_{number})"], volts, start, stop)
                                       for port, volts in cell.powered(corner).items()),
             }
             if probe.watch:
-                result |= watched(run, cell, corner, settings, probe, index, edge, source, source_rails)
+                result |= watched(run, cell, corner, settings, probe, number, rising, source_rails)
             results.append(result)
         yield results
 
 
-def watched(run, cell, corner, settings, probe, index, edge, source, source_rails):
-    """Delay, slew and direction of the watched output over one edge."""
-    waves, plan = run.results, run.plan
-    time, start, stop = waves["time"], *plan.window(edge)
+def watched(run, cell, corner, settings, probe, number, rising, source_rails):
+    """Delay, slew and direction of the watched output of one instance over its edge."""
+    waves = run.results
+    time, (start, stop) = waves["time"], run.plan.window
     levels = dict(probe.levels)
     tree = cell.trees[probe.watch]
-    before = logic.evaluate(tree, {**levels, probe.toggled: edge})
-    after = logic.evaluate(tree, {**levels, probe.toggled: 1 - edge})
+    before = logic.evaluate(tree, {**levels, probe.toggled: 0 if rising else 1})
+    after = logic.evaluate(tree, {**levels, probe.toggled: 1 if rising else 0})
     rails = cell.rails(probe.watch, corner)
-    sink = waves[f"v({probe.watch.lower()}_{index})"]
-    name = f"{probe.watch} of instance x{index}"
+    source = waves[f"v({probe.toggled.lower()}_{number})"]
+    sink = waves[f"v({probe.watch.lower()}_{number})"]
+    name = f"{probe.watch} of instance x{number}"
     swing = rails[1] - rails[0]
-    for at, level in ((start, before), (stop, after)):
-        if abs(measure.sample(time, sink, at) - rails[level]) > SETTLED * swing:
-            raise measure.MeasureError(f"{name} is {measure.sample(time, sink, at):.4g} V at {at * 1e9:.4g} ns, "
-                                       f"not settled at {rails[level]:.4g} V; the window is too short")
+    # Check the operating point and the end of the window
+    rest = measure.sample(time, sink, start)
+    if abs(rest - rails[before]) > SETTLED * swing:
+        raise measure.MeasureError(f"{name} rests at {rest:.4g} V in the operating point, not at {rails[before]:.4g} V "
+                                   f"as its function gives")
+    end = measure.sample(time, sink, stop)
+    if abs(end - rails[after]) > SETTLED * swing:
+        raise measure.MeasureError(f"{name} is {end:.4g} V at {stop * 1e9:.4g} ns, not settled at {rails[after]:.4g} V; "
+                                   f"the window is too short (give {cell.name} a longer settle_ns in its "
+                                   f"characterisation settings)")
+
     if before == after:
         return {"output_rising": None}
-    rising = after == 1
+    output_rising = after == 1
     return {
-        "output_rising": rising,
-        "delay": measure.delay(time, source, sink, source_rails, rails, edge == 0, rising, start, stop,
-                               settings.delay_pct, (f"{probe.toggled} of instance x{index}", name)),
-        "slew": measure.slew(time, sink, rails, rising, start, stop, settings.slew_lower_pct, settings.slew_upper_pct, name),
+        "output_rising": output_rising,
+        "delay": measure.delay(time, source, sink, source_rails, rails, rising, output_rising, start, stop,
+                               settings.delay_pct, (f"{probe.toggled} of instance x{number}", name)),
+        "slew": measure.slew(time, sink, rails, output_rising, start, stop, settings.slew_lower_pct,
+                             settings.slew_upper_pct, name),
     }
 
 

@@ -29,6 +29,7 @@ REFINE_POINTS = 11
 LOAD_TOLERANCE = 0.01
 
 # Settling time after each edge, in multiples of max_transition. Sweep loads reach far past max_capacitance.
+# A cell's settle_ns in the settings file raises it for that cell.
 SETTLE = 5
 SWEEP_SETTLE = 40
 
@@ -52,14 +53,20 @@ class Context:
     def folder(self, corner, cell, run):
         return self.out / corner.name / cell.name / run
 
-    def settle(self, factor=SETTLE):
-        return factor * self.settings.max_transition_ns * NS
+    def settle(self, cell, factor=SETTLE):
+        """Settling time after an edge of the cell: factor times max_transition, or the cell's settle_ns if greater."""
+        own = self.settings.cell_settle_ns(cell.name)
+        return max(factor * self.settings.max_transition_ns, own or 0) * NS
 
 
 def make_context(out="build/char", netlists="build/extracted", library=config.LIBRARY, settings=config.SETTINGS,
                  limits=config.LIMITS, workers=None):
-    return Context(config.load_settings(settings), config.load_corners(limits), config.load_library(library),
-                   Path(library), Path(netlists), Path(out), workers or spice.workers())
+    chosen, cells = config.load_settings(settings), config.load_library(library)
+    strangers = sorted(name for name, _ in chosen.settle_ns if name not in cells)
+    if strangers:
+        raise CharError(f"{settings}: [cell] names {', '.join(strangers)}, which {library} does not hold")
+    return Context(chosen, config.load_corners(limits), cells, Path(library), Path(netlists), Path(out),
+                   workers or spice.workers())
 
 
 # Paths
@@ -182,7 +189,7 @@ def pins(context, name, corner_name):
         others = [other for other in cell.inputs if other != pin]
         probes = [bench.Probe(pin, tuple(state.items()), loads) for state in logic.states(others)]
         runs.append(bench.edges(f"{corner.name} {cell.name} pin {pin}", context.folder(corner, cell, f"pin_{pin}"),
-                                cell, corner, context.settings, probes, QUICK_SLEW, context.settle()))
+                                cell, corner, context.settings, probes, QUICK_SLEW, context.settle(cell)))
     spice.run_all(runs, context.workers)
 
     for pin, run in zip(cell.inputs, runs):
@@ -232,7 +239,7 @@ def fastest_edge(context, corner, cells, load):
             probes = arc_probes(cell, [(arc, side, load) for arc, side in arc_cases(cell)], load)
             runs.append(bench.edges(f"{corner.name} {cell.name} fastest edge {iteration} at {slew / NS * 1e3:.4g} ps",
                                     context.folder(corner, cell, f"edge_{iteration}"), cell, corner, context.settings,
-                                    probes, slew, context.settle()))
+                                    probes, slew, context.settle(cell)))
         spice.run_all(runs, context.workers)
         candidates = []
         for cell, run in zip(logic_cells, runs):
@@ -317,7 +324,7 @@ def find_max_capacitance(context, name, corner_name=None):
         probes = arc_probes(cell, [(arc, side, load) for load in sweep], LIGHT_LOAD)
         runs.append(bench.edges(f"{corner.name} {cell.name} max_capacitance {arc.label}{when(index)} sweep",
                                 context.folder(corner, cell, f"limit_c{index}_sweep"), cell, corner, context.settings,
-                                probes, target, context.settle(SWEEP_SETTLE)))
+                                probes, target, context.settle(cell, SWEEP_SETTLE)))
     spice.run_all(runs, context.workers)
     known, decks = {}, {}
     for index, run in enumerate(runs):
@@ -344,7 +351,7 @@ def find_max_capacitance(context, name, corner_name=None):
             runs.append(bench.edges(f"{corner.name} {cell.name} max_capacitance {arc.label}{when(index)} {direction} "
                                     f"refinement {round_number + 1}",
                                     context.folder(corner, cell, f"limit_c{index}_{direction}_{round_number + 1}"),
-                                    cell, corner, context.settings, probes, target, context.settle()))
+                                    cell, corner, context.settings, probes, target, context.settle(cell)))
         spice.run_all(runs, context.workers)
         for key, run in zip(tracks, runs):
             found = bench.measure_edges(run, cell, corner, context.settings)
@@ -457,7 +464,7 @@ def tables(context, name, corner_name):
                 probes = arc_probes(cell, [(arc, side, load * PF) for load in loads[arc.pin]], least * PF)
                 label = f"{corner.name} {cell.name} arc {arc.label}" + (f" when {when}" if when else "") + f" slew {slew_index}"
                 run = bench.edges(label, context.folder(corner, cell, f"{tag}_s{slew_index}"), cell, corner,
-                                  context.settings, probes, slew * NS, context.settle())
+                                  context.settings, probes, slew * NS, context.settle(cell))
                 planned.setdefault((arc, when), []).append(run)
                 runs.append(run)
     states = logic.states(cell.inputs)

@@ -42,6 +42,8 @@ class Settings:
     slews: int
     loads: int
     step_limit: int
+    # (cell, ns) pairs of the cells that need a settling time of their own
+    settle_ns: tuple = ()
 
     @property
     def thresholds(self):
@@ -52,11 +54,15 @@ class Settings:
         """Length of a straight rail-to-rail ramp for each unit of slew."""
         return 100 / (self.slew_upper_pct - self.slew_lower_pct)
 
+    def cell_settle_ns(self, name):
+        """The settling time in ns that the cell's table gives, or None."""
+        return dict(self.settle_ns).get(name)
+
 
 def load_settings(path=SETTINGS):
     path = Path(path)
     data = tech.read_toml(path)
-    check_keys(data, ("thresholds", "library", "grid", "run", "level_shifter"), path)
+    check_keys(data, ("thresholds", "library", "grid", "run", "level_shifter", "cell"), path)
     tables = {key: require(data, key, dict, path) for key in ("thresholds", "library", "grid", "run")}
     check_keys(tables["thresholds"], ("delay_pct", "slew_lower_pct", "slew_upper_pct"), f"{path} [thresholds]")
     check_keys(tables["library"], ("name", "max_transition_ns", "max_capacitance_corner"), f"{path} [library]")
@@ -73,6 +79,7 @@ def load_settings(path=SETTINGS):
         slews=require(tables["grid"], "slews", int, f"{path} [grid]"),
         loads=require(tables["grid"], "loads", int, f"{path} [grid]"),
         step_limit=require(tables["run"], "step_limit", int, f"{path} [run]"),
+        settle_ns=cell_settle(data, path),
     )
     if not 0 < settings.slew_lower_pct < settings.delay_pct < settings.slew_upper_pct < 100:
         raise CharError(f"{path}: thresholds must rise from slew_lower_pct through delay_pct to slew_upper_pct inside 0..100")
@@ -83,6 +90,24 @@ def load_settings(path=SETTINGS):
     if settings.step_limit < 1:
         raise CharError(f"{path}: step_limit must be positive")
     return settings
+
+
+def cell_settle(data, path):
+    """(cell, ns) pairs from the [cell.NAME] tables, each with a positive settle_ns."""
+    cells = data.get("cell", {})
+    if not isinstance(cells, dict):
+        raise CharError(f"{path}: 'cell' must hold one table for each cell, found {cells!r}")
+    pairs = []
+    for name, table in cells.items():
+        where = f"{path} [cell.{name}]"
+        if not isinstance(table, dict):
+            raise CharError(f"{where}: must be a table, found {table!r}")
+        check_keys(table, ("settle_ns",), where)
+        value = float(require(table, "settle_ns", (int, float), where))
+        if not (math.isfinite(value) and value > 0):
+            raise CharError(f"{where}: settle_ns must be positive, found {value:g}")
+        pairs.append((name, value))
+    return tuple(pairs)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -1,0 +1,5 @@
+# A held level that is a word
+
+[cell.test_gated]
+figure = "gated_max_na"
+held = { B = "high" }

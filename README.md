@@ -128,6 +128,7 @@ The characteriser simulates the netlist that `signoff extract` writes, with the 
 | Delay | input at 50% of its swing to output at 50% of its swing |
 | Slew | 10% to 90% of the swing |
 | Input edge | a straight ramp from rail to rail, lasting the slew divided by 0.8. A shifter input swings from 0 V to VDDL, as cells/library.toml gives it (`supply`) |
+| Edge start | the DC operating point with the input at its level before the edge, 0.1 ns before the ramp |
 | Load | a capacitor from the output to VSS |
 | max_transition | 1.2 ns, as the kit's 3.3 V IO library states with the same thresholds |
 | Tables | 5 input slews by 5 loads for cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power |
@@ -139,6 +140,13 @@ The characteriser simulates the netlist that `signoff extract` writes, with the 
 | Pin capacitance | charge drawn from the input source over the swing, at a 50 ps edge |
 | Internal energy | VDD times the charge drawn from VDD over each output edge, less the load's C V2 on the rising edge |
 | Leakage | power from the supplies in each input state, at a DC operating point |
+
+Every edge starts from the DC operating point, so a node that settles slowly, such as the virtual supply of a level shifter, is where a long hold leaves it. A deck holds two instances of the cell for each case, one whose input rises and one whose input falls, and both ramps start 0.1 ns into the run. The run lasts the ramp and a settling time of 5 times max_transition (40 times in the max_capacitance sweep). Each output must rest at its function's level in the operating point and end the run within 2% of its swing from its new rail. An output that settles later fails the run with "the window is too short". You then give that cell a settling time of its own in tech/characterisation.toml, and each of its runs settles for the longer of that time and its own.
+
+```toml
+[cell.NAME]
+settle_ns = 100
+```
 
 Each simulation is a deck in a folder of its own under build/char/CORNER/NAME/. The run pool starts one ngspice process with one thread for each core that the build may use, so `taskset -c 0,1` gives two workers. A transient that has not ended after 200,000 accepted time points is stopped by ngspice's `stop after` and fails. A run that exits with an error, logs an ngspice error, or leaves a result file with a line the parser does not know stops the build with the name of its deck.
 
@@ -170,6 +178,7 @@ tests/test_crosscheck.py compares the figures that `signoff run` does not simula
 | rated_hv | stress.max_hv_v | hardlib/qa/stress.py | every cell of cells/library.toml |
 | convert_margin_efls | vddl_sweep.efls_min_vddl_v | hardlib/qa/vddl_sweep.py | mvh_lsefls_x1 |
 | input_kick_efls | input_kick.efls_ratio | hardlib/qa/input_kick.py | mvh_lsefls_x1 |
+| static_efls | static.efls_max_na | hardlib/qa/static.py | mvh_lsefls_x1 |
 
 You run the benches outside signoff with `make benches`, or one bench at one corner with `make benches BENCH=stress CORNER=tt`. They then read the kit's models and build/extracted, and write their decks to build/qa.
 
@@ -187,6 +196,21 @@ The sweep finds the lowest VDDL at which a shifter converts, by the rule of sign
 
 The input-kick bench drives A through the kit's sg13g2_buf_1 powered from VDDL, whose own input takes a 30 ps ramp, and loads Y with the Liberty max_capacitance. One instance rises from its DC state with A low and one falls from its DC state with A high, and each is followed for 20 ns. The kick of an edge is the greatest distance of A from its new rail after A has first come within 10% of VDDL of that rail and turned back, as a share of VDDL. The figure is the greater of the two edges. The sizing study uses the same measurement.
 
+### Static
+
+The static bench runs a DC operating point (`.op`) of each shifter of benches/static.toml with two instances, one with A held at 0 V and one with A held at the corner's VDDL. Every other input is held at the level, 0 or 1, that the cell's `held` table gives, and every output is open. The bench does not use a transient, because the virtual supply of a two-drop shifter takes microseconds to settle. An operating point that ngspice finds only by its fallback, the end of a 10 us transient, fails the bench.
+
+The bench prints the current that each supply port draws in each state, and the current of each input's source, which it does not count. The figure is the greatest over both states of the currents from VDD and, on a cell with a VDDL port, from VDDL, in nA. A supply that returns current is printed with its sign and counts as zero, so a return into VDDL cannot hide a draw from VDD. A state whose supplies together return more than 1 pA, ngspice's default current tolerance, fails the bench. The DCVS and Puri shifters join the bench with a `[cell.NAME]` table each and their names in the bench's cell list.
+
+The figures below of the one-drop mvh_lsefls_x1 come from `python -m hardlib.qa.static --corner tt` and `--corner ss`, run on the netlist that `make extract` writes for that cell.
+
+| Corner | Current from VDD, A low | Current from VDD, A high |
+|---|---|---|
+| tt | 0.000659 nA | 190.863 nA |
+| ss | 0.0736 nA | 65.838 nA |
+
+efls_max_na is the current with A high at both corners, so static_efls fails at both, against at most 1 nA. The row stays in signoff/pending until the two-drop redraw of step 4. The source of A carries under 0.012 nA in every state.
+
 ### Figures
 
 These figures come from the `signoff run` of both CI runs listed under Build times, which gave the same figures.
@@ -203,13 +227,16 @@ The falling edge of A sets the input kick. B rises, MN3 turns on, and OUT return
 
 ### Cross-checks
 
-signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The numbers below come from runs of the three tests with `pytest -s` in the clean clone of ffe9328.
+signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The numbers of the first three rows come from runs of their tests with `pytest -s` in the clean clone of ffe9328.
 
 | Figure | Bench | Second method | Test, and what fails it |
 |---|---|---|---|
 | Overshoot of the driven input of mvh_inv_x1 over VDD | 0.176 V at tt, 0.170 V at ss | 0.192 V and 0.184 V by hand. The driver's PMOS holds its output at VDD through its on-resistance (2.49 kOhm at tt) while the rising input couples C_gd dV/dt into it (1.88 fF of 7.49 fF on the node). The node charges with the time constant of that resistance and the node's capacitance until the input reaches the driver's switching threshold | tests/test_qa_stress_hand.py, outside 0.8 to 1.25 of the hand result, or an overshoot below 0 V or on the wrong edge |
 | Lowest working VDDL at ss | 0.795 V | a deck of the test's own converts at that VDDL and fails 20 mV under it | tests/test_qa_vddl_sweep.py |
 | Input kick at tt | 0.078 | 0.090 from a charge balance at OUT's steepest fall: the current that OUT, MP3 and the rising B and V push into A, against the sink current of sg13g2_buf_1 (967 Ohm) | tests/test_qa_input_kick.py, outside 0.7 to 1.4 of the estimate |
+| Static current of mvh_lsefls_x1 in each state, tt and ss | the four currents of the Static table | the Liberty's leakage_power of the same state over VDD, which agreed to 5 digits | tests/test_qa_static.py, outside 0.8 to 1.25 of the Liberty's value of the same state |
+
+The characteriser's leakage comes from a DC operating point of a deck that hardlib/char writes, so the static row checks the bench's deck and its reading of the currents, not the simulator. A swap of A low and A high fails because each state is compared with its own Liberty state, as long as the two states differ by more than a factor of 1.56. The static row's numbers come from a run of its test with `pytest -s` on the same netlist as the Static table, not in the clean clone.
 
 The charge balance of the input kick takes the slopes of OUT, OUT_N, B and V and the current of MP3 from a finer transient of the same circuit, so it is independent of the waveform of A but not of the simulation. The plain charge-sharing estimate from OUT's own capacitance comes to 0.046, because OUT_N rises while OUT falls and MP3 still supplies current.
 
@@ -328,6 +355,8 @@ Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cor
 | stress | 11.2 | 8.4 |
 | vddl_sweep | 9.1 | 9.0 |
 | input_kick | 2.8 | 2.7 |
+
+The static bench came later and was not part of these runs. Run the same way on two cores, outside a clean clone and while other jobs shared the machine, it took 1.3 s at each corner, of which its one ngspice run took 0.4 s.
 
 The test stage grew from 39.3 s in the 2-core run on def4d4c to 65.6 s with the benches, because their tests run each bench and its cross-check once. pytest runs one test at a time, so the test stage takes about as long on eight cores.
 
