@@ -1,15 +1,20 @@
 * mvh_lsefls_x1
 * EF-LS low-to-high level shifter: A swings 0 to VDDL, Y swings 0 to VDD.
-* MN1 to MN3 and MP1 to MP3 are the devices of the thesis's EF-LS. V is its node A (the virtual supply one diode
-* drop under VDD), OUT is its output node, and MP4, MN4, MP5, MN5 buffer OUT onto Y.
+* MN1A, MN1B, MN2, MN3 and MP1 to MP3 are the devices of the thesis's EF-LS, whose diode MN1 is split into two
+* drops. V is its node A, the virtual supply two drops under VDD while OUT is high, and V1 lies between the
+* drops. OUT is its output node, and MP4, MN4, MP5, MN5 buffer OUT onto Y. MCB and MCV are gate capacitors on
+* B and V.
 .subckt mvh_lsefls_x1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-XMN1 VDD VDD V VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMN1A VDD VDD V1 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMN1B V1 V1 V VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMCV VDD V VDD VDD sg13_hv_pmos w=2.0u l=4.0u ng=1
 XMP1 V OUT VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
-XMP2 B A V VDD sg13_hv_pmos w=0.5u l=1.0u ng=1
+XMP2 B A V VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
 XMN2 B A VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=2
-XMP3 OUT B VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
-XMN3 OUT B A VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMCB VSS B VSS VSS sg13_hv_nmos w=1.2u l=1.665u ng=1
+XMP3 OUT B VDD VDD sg13_hv_pmos w=0.5u l=1.0u ng=1
+XMN3 OUT B A VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 XMP4 OUT_N OUT VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
 XMN4 OUT_N OUT VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
 XMP5 Y OUT_N VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1

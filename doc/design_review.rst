@@ -64,8 +64,8 @@ pending rows that stay open until then.
        mvh_inv_x4 is drawn. On mvh_inv_x1 it measures 3.476 V at tt and
        3.170 V at ss, and ``tests/test_qa_stress_hand.py`` holds the
        overshoot within 0.8 to 1.25 of a hand calculation on the inverter
-       chain. The row fails at tt on mvh_lsefls_x1 (3.832 V, see U1), so
-       ``hardlib:spec:rated_hv`` stays pending.
+       chain. The two-drop mvh_lsefls_x1 passes the row at both corners
+       (see U1).
    * - R3
      - high
      - One inverter drives the reset devices of both latches of the
@@ -136,17 +136,17 @@ pending rows that stay open until then.
        sg13g2_buf_1 driving A and Y at its max_capacitance of at least
        20 fF. If the bare cell cannot meet this with a steady pin
        capacitance, Y is driven through an output buffer.
-     - The sizing study (doc/study_efls.md) runs both forms. No bare
-       candidate keeps the charge of A within 1.35 between 5 fF and 40 fF
-       on Y (its ratios are 1.98 to 3.06), so mvh_lsefls_x1 drives Y through
-       a buffer, whose ratio is 1.00 and whose bump is 0.081 of VDDL at tt
-       in the schematic run. The arcs check passes on the buffered cell at
-       tt and ss, and its Liberty states a max_capacitance of 86.8 fF. The
-       input-kick bench (``hardlib/qa/input_kick.py``) judges the row on the
-       extracted cell with sg13g2_buf_1 on VDDL driving A and 86.8 fF on Y.
-       It measures 0.078 at tt and 0.073 at ss, both on the falling edge,
-       and ``tests/test_qa_input_kick.py`` holds the tt figure within 0.7 to
-       1.4 of a charge-balance estimate.
+     - The first sizing study ran both forms. No bare candidate kept the
+       charge of A within 1.35 between 5 fF and 40 fF on Y (its ratios were
+       1.98 to 3.06), so mvh_lsefls_x1 drives Y through a buffer, and the
+       two-drop study (doc/study_efls.md) keeps that form. The arcs check
+       passes on the cell at tt and ss, and its Liberty states a
+       max_capacitance of 86.4 fF. The input-kick bench
+       (``hardlib/qa/input_kick.py``) judges the row on the extracted cell
+       with sg13g2_buf_1 on VDDL driving A and 86.4 fF on Y. It measures
+       0.047 at tt and 0.043 at ss, both on the falling edge, and
+       ``tests/test_qa_input_kick.py`` holds the tt figure within 0.7 to 1.4
+       of a charge-balance estimate (0.049).
    * - R8
      - medium
      - The planned Q = C·V/2 cross-check differed from a correct bench by
@@ -330,10 +330,12 @@ ideal 30 ps ramp on A and every edge started from its DC state.
        capacitance on B and V. The stress bench drives each 1.2 V input at
        the corner's VDDL and at 1.32 V.
      - The stress bench drives both swings (``hardlib/qa/stress.py``, with
-       its cases in ``tests/test_qa_stress.py``). The one-drop cell fails
-       rated_hv at tt on B (see EF-LS level shifter below), and the redraw
-       of step 4 is open, so ``review:U1`` and ``hardlib:spec:rated_hv``
-       stay pending.
+       its cases in ``tests/test_qa_stress.py``). The two-drop study
+       (doc/study_efls.md) puts 2 um2 of gate on B (MCB) and 8 um2 on V
+       (MCV). On the extracted cell the bench measures 3.520 V at tt,
+       across the drain and source of MN2 as A rises to 1.32 V and B
+       overshoots VDD, and 3.233 V at ss, between the drain and the body
+       of MP2 as A falls, so rated_hv passes.
    * - U2
      - high
      - With two 1 um diodes, V rests at 2.03 V (tt) and 1.82 V (ss) after a
@@ -344,17 +346,23 @@ ideal 30 ps ramp on A and every edge started from its DC state.
        state. Characterisation starts every falling edge of a shifter from
        the DC state with A high, and the cell's step_ns for the logic check
        is set above that fall at ss.
-     - The vddl_sweep bench starts each edge from its DC state. The two-drop
-       study, the characterisation change and step_ns come with the redraw
-       of step 4, and ``review:U2`` stays pending until then.
+     - The two-drop study takes every fall from the DC state with A high.
+       The characteriser starts every edge from the DC operating point
+       (``hardlib/char/bench.py``, with a slowly settling test cell in
+       ``tests/test_char_bench.py``), and signoff's arcs check agrees with
+       it at tt and ss. The slowest fall in the ss Liberty is 5.63 ns, and
+       the cell's logic step and the VDDL sweep's step are 12 ns.
    * - U3
      - medium
      - V takes microseconds to settle, so a current read 20 ns after A
        rises was 1.24 to 4.26 nA at ss where the DC operating point gave
        0.073 nA.
      - The static bench reads each state from a DC operating point.
-     - The static bench of step 4. ``review:U3`` and
-       ``plan:bench:static`` stay pending until it exists.
+     - The static bench (``hardlib/qa/static.py``) reads a DC operating
+       point and fails when ngspice falls back to a transient. It measures
+       0.026 nA at tt and 0.136 nA at ss, both with A high, and
+       ``tests/test_qa_static.py`` compares each state with the Liberty's
+       leakage of the same state.
    * - U4
      - medium
      - A series resistance of 10 to 30 kOhm needs the kit's rhigh, longer
@@ -363,16 +371,20 @@ ideal 30 ps ramp on A and every edge started from its DC state.
      - A resistor, if used, gets its rating in the stress bench, its area
        in the study and a project test of its extracted value.
      - The stress bench fails on a device model it has no rating for (case
-       ``unrated.spice`` in ``tests/test_qa_stress.py``). No resistor is
-       drawn, and ``review:U4`` stays pending until the redraw settles
-       whether one is used.
+       ``unrated.spice`` in ``tests/test_qa_stress.py``). The redraw cures
+       the edges with gate capacitance and uses no resistor, so no resistor
+       value test is needed.
    * - U5
      - low
      - The efls_diode_removed patch deletes the single MN1, which a
        two-drop cell lacks.
      - The patch is regenerated with the redraw and opens the diode chain.
-     - The faults check, once the redraw of step 4 lands. ``review:U5``
-       stays pending until then.
+     - The patch removes MN1A from the schematic and the assembler, which
+       leaves V1 open. The faults check catches it at tt, not at ss as the
+       fix planned. At tt the operating point with A low settles with V low
+       and Y high. At ss it finds the working state, and MCV holds V up
+       through each 12 ns logic step. The fault entry names the logic check
+       at tt.
 
 Cell edges
 ----------
@@ -410,28 +422,22 @@ rule or the design.
 EF-LS level shifter
 -------------------
 
-The sizing study of mvh_lsefls_x1 (doc/study_efls.md) simulates the
-schematic with every body connected as it is drawn, and found three limits of
-the circuit on thick-oxide devices.
+The first drawn EF-LS used one diode drop. Its sizing study and the stress
+bench found two limits of that circuit on thick-oxide devices. With one drop
+MP2 still conducts with A high, so the cell drew 191 nA from VDD at tt. A
+30 ps edge on A coupled into B, which reached 3.832 V between the gate and
+the body of MN3 at tt.
 
-* With two diode drops the virtual supply sits about 1.5 V under the body of
-  MP2, whose body is in the row's VDD well. MP2 then lifts B slowly when A
-  falls, and no two-drop candidate converted a falling input at ss within
-  the study's 20 ns window. The fourth review (U2) traced this to the
-  window, not to the circuit.
-* With one drop MP2 still conducts with A high. The drawn sizing (MP2 0.5 um
-  wide and 1.0 um long) draws 191 nA from VDD at tt, and the longest MP2 of
-  the grid (2.0 um) still draws 99 nA at a slower falling edge.
-* Every candidate's greatest terminal voltage at tt is 3.63 V to 3.86 V,
-  over the 3.6 V of rated_hv, when a fast edge on A couples into B. The
-  stress bench confirms this on the extracted cell. It measures 3.832 V
-  between the gate and the body of MN3 at tt, while A rises to 1.32 V in
-  30 ps, so ``hardlib:spec:rated_hv`` stays pending.
+The redraw follows the fourth review. Two diode drops turn MP2 off with A
+high. MCB damps B on both edges of A, and MCV holds V up while MP2 charges B
+from the DC state with A high. The two-drop study (doc/study_efls.md)
+chose the sizing, and the one-drop winner is in its report as the earlier
+design.
 
 The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch)
-removes MN1 from the schematic and the assembler of a copy. The virtual
-supply then falls with A high, B cannot rise, and Y stays high after a
-falling input, so the logic check fails at ss as the fault entry expects.
+removes MN1A from the schematic and the assembler of a copy. The diode chain
+is then open, V is fed only through MP1, and the logic check fails at tt, as
+U5 describes.
 
 Adding a finding
 ----------------

@@ -146,7 +146,7 @@ def test_larger_pin_capacitance_sets_the_load(tmp_path, capsys, large):
     print(f"checking the load takes the {large} input capacitance when it is the larger one")
     text = LIBRARIES["tt"].read_text()
     values = liberty_limits("tt")
-    big = 0.5 * values["max_capacitance"]
+    big = float(f"{0.5 * values['max_capacitance']:.6g}")
     text, count = re.subn(rf"(pin \(A\) \{{(?:.*\n)*?\s*{large}_capacitance : )\S+;", rf"\g<1>{big:.6g};", text,
                           count=1)
     assert count == 1

@@ -174,18 +174,18 @@ def test_rows_file_refused(rows_name, message):
 
 
 def test_housekeeping_rows():
-    print("checking that block/rows.toml places housekeeping.v in 2 rows of 40 instances and 6 taps, R0 then MX")
+    print("checking that block/rows.toml places housekeeping.v in 2 rows of 40 instances and 10 taps, R0 then MX")
     rows = read_rows(tech.ROOT / "block" / "rows.toml")
     masters = masters_of(tech.ROOT / "block" / "housekeeping.v", "housekeeping")
     widths = widths_from_lef(list(masters.values()) + [TAP], tech.ROOT / "lef")
     placements, width, height = lay_rows(rows, masters, widths, TEMPLATE)
     taps = [placement for placement in placements if placement.master == TAP]
     instances = [placement for placement in placements if placement.master != TAP]
-    assert len(rows) == 2 and len(instances) == 40 and len(taps) == 6
+    assert len(rows) == 2 and len(instances) == 40 and len(taps) == 10
     assert sorted(placement.name for placement in instances) == sorted(masters)
     assert {(placement.row, placement.orientation, placement.y_nm) for placement in placements} == {
         (0, "R0", 0), (1, "MX", 5040)}
-    assert width == 56640 and height == 10080
+    assert width == 75840 and height == 10080
 
 
 def test_tcl_placements(tmp_path):
@@ -202,8 +202,8 @@ def test_tcl_placements(tmp_path):
     entries = re.findall(r"^    \{(\S+) (\S+) (\S+) (\S+) (\S+)\}$", text, re.MULTILINE)
     expected = [(placement.name, placement.master, f"{placement.x_nm / 1000:g}", f"{placement.y_nm / 1000:g}",
                  placement.orientation) for placement in placements]
-    assert Counter(entries) == Counter(expected) and len(entries) == 46
+    assert Counter(entries) == Counter(expected) and len(entries) == 50
     assert max(Counter(name for name, *_ in entries).values()) == 1
-    for line in ("set rows_width 56.64", "set rows_height 10.08", "set rows_count 2", "set tap_cell mvh_tap",
+    for line in ("set rows_width 75.84", "set rows_height 10.08", "set rows_count 2", "set tap_cell mvh_tap",
                  "set site_name mvh_site"):
         assert line in text.splitlines()

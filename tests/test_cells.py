@@ -184,9 +184,10 @@ CASES = tech.ROOT / "tests" / "cases" / "cells"
 def test_shifter_sizes_from_schematic():
     print("checking the device sizes read from cells/mvh_lsefls_x1.spice")
     sizes = cells.device_sizes("mvh_lsefls_x1")
-    assert len(sizes) == 10
+    assert len(sizes) == 13
     assert sizes["MN2"] == (2.0, 0.45, 2)
-    assert sizes["MP2"] == (0.5, 1.0, 1)
+    assert sizes["MP2"] == (1.0, 0.45, 1)
+    assert sizes["MCV"] == (2.0, 4.0, 1)
     assert sizes["MP5"] == (2.0, 0.45, 1)
 
 
@@ -202,9 +203,12 @@ def test_shifter_sizes_refused(name, message):
 
 
 @pytest.mark.parametrize("device, size, message", [
-    ("MP2", (1.0, 1.0, 1), "MP1 and MP2 share a diffusion"),
+    ("MP2", (2.0, 0.45, 2), "MP1 and MP2 are each drawn as one finger"),
     ("MN2", (2.0, 0.45, 1), "MN2 is drawn as two fingers"),
     ("MP5", (2.5, 0.45, 1), "a 2.5 um PMOS finger does not fit its band"),
+    ("MN1B", (1.2, 0.45, 1), "MN1A and MN1B share a diffusion"),
+    ("MCV", (4.0, 2.0, 2), "MCV is drawn as one finger"),
+    ("MCB", (1.5, 1.665, 1), "a 1.5 um NMOS finger does not fit its band"),
 ])
 def test_shifter_sizes_the_layout_cannot_draw(tmp_path, monkeypatch, device, size, message):
     print(f"checking that {device} at {size} is refused by the assembler")

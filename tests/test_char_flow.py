@@ -163,7 +163,7 @@ def test_side_states_of_a_three_input_cell(tmp_path):
 def test_shifter_measured_on_its_own_swing(tmp_path):
     print("checking the test shifter's pin capacitance at ss is its charge over VDDL (1.08 V)")
     context = phases.make_context(out=tmp_path, netlists=CASES / "char_netlists",
-                                  library=CASES / "char_shifter_library.toml")
+                                  library=CASES / "char_shifter_library.toml", settings=CASES / "char_settings.toml")
     cell, corner = context.cell("mvh_test_shifter"), context.corner("ss")
     record = phases.pins(context, "mvh_test_shifter", "ss")
     assert record["pins"]["A"]["supply"] == "VDDL" and record["pins"]["Y"]["supply"] == "VDD"
@@ -197,7 +197,7 @@ def test_shifter_measured_on_its_own_swing(tmp_path):
 def test_shifter_pins_of_another_supply_refused(tmp_path, supply, message):
     print(f"checking tables refuse a pins file of the test shifter with A {'on ' + supply if supply else 'on no supply'}")
     context = phases.make_context(out=tmp_path, netlists=CASES / "char_netlists",
-                                  library=CASES / "char_shifter_library.toml")
+                                  library=CASES / "char_shifter_library.toml", settings=CASES / "char_settings.toml")
     typical, slow = context.corner("tt"), context.corner("ss")
     pin = {"direction": "input", "capacitance_pf": 0.02, "rise_capacitance_pf": 0.02, "fall_capacitance_pf": 0.02}
     if supply:

@@ -157,7 +157,7 @@ def test_shifter_deck_levels(tmp_path, corner_name, vddl, vdd):
     print(f"checking the decks of the test shifter at {corner_name} drive A from 0 to {vddl} V and back "
           f"in two instances, with VDD at {vdd} V")
     context = phases.make_context(out=tmp_path, netlists=CASES / "char_netlists",
-                                  library=CASES / "char_shifter_library.toml")
+                                  library=CASES / "char_shifter_library.toml", settings=CASES / "char_settings.toml")
     cell, corner = context.cell("mvh_test_shifter"), context.corner(corner_name)
     probe = bench.Probe("A", (), (("Y", 2e-15),), "Y")
     edges = bench.edges("shifter edges", tmp_path / "edges", cell, corner, context.settings, [probe], 50e-12, 1e-9)

@@ -174,13 +174,15 @@ def bench_run(tmp_path):
 def test_deck_drives_each_instance_from_its_own_buffer(tmp_path):
     print("checking the deck gives each instance its own sg13g2_buf_1 on VDDL, sense source and max_capacitance")
     body = "\n".join(bench_run(tmp_path).body)
+    load = bench.pin_figure(bench.liberty_cell(tech.ROOT / "build" / "lib" / "mvh_tt.lib", CELL), "Y",
+                            "max_capacitance") * 1e-12
     for index, points in ((0, "0 0 1e-10 0 1.3e-10 1.2"), (1, "0 1.2 1e-10 1.2 1.3e-10 0")):
         assert f"vvddl_{index} vddl_{index} 0 1.2" in body
         assert f"vin_{index} in_{index} 0 pwl({points})" in body
         assert f"xdrive_{index} drive_{index} in_{index} vddl_{index} 0 sg13g2_buf_1" in body
         assert f"vsense_{index} drive_{index} a_{index} 0" in body
         assert f"x{index} a_{index} y_{index} vdd_{index} 0 {CELL}" in body
-        assert f"cy_{index} y_{index} 0 8.67901e-14" in body
+        assert f"cy_{index} y_{index} 0 {load:.9g}" in body
     assert "tran 2e-12 2.01e-08 0 2e-11" in body
 
 
@@ -262,7 +264,7 @@ def test_short_window_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("HOME", str(tmp_path))
     environment = environment_at("tt", tmp_path)
     short = dataclasses.replace(input_kick.read_settings(), window=0.5e-9)
-    with pytest.raises(QaError, match=r"Y of instance x0 is [\d.]+ V at 0.6 ns, .* the window is too short"):
+    with pytest.raises(QaError, match=r"Y of instance x0 is -?[\d.]+ V at 0.6 ns, .* the window is too short"):
         input_kick.measure_cells(environment, short)
 
 

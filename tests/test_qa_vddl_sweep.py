@@ -158,9 +158,13 @@ def test_settings_read():
 
 
 def test_committed_settings():
-    print("checking benches/vddl_sweep.toml: EF-LS at step_ns 5, and a resolution well under 20 mV at both corners")
+    print("checking benches/vddl_sweep.toml: EF-LS at the step of signoff's logic check, and a resolution well "
+          "under 20 mV at both corners")
     found = vddl_sweep.read_settings()
-    assert found.entry("mvh_lsefls_x1") == vddl_sweep.CellEntry("efls_min_vddl_v", 5e-9)
+    with open(tech.ROOT / "signoff" / "hardlib.toml", "rb") as handle:
+        cells = {cell["name"]: cell for cell in tomllib.load(handle)["cell"]}
+    step = cells["mvh_lsefls_x1"]["step_ns"] * 1e-9
+    assert found.entry("mvh_lsefls_x1") == vddl_sweep.CellEntry("efls_min_vddl_v", pytest.approx(step))
     for corner in config.load_corners().values():
         assert (corner.volts("VDDL") - found.lowest_vddl) / 2 ** found.steps < 0.005
 

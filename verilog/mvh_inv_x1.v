@@ -13,8 +13,8 @@ module mvh_inv_x1 (
     not (Y, A);
 
     specify
-        // cell_rise and cell_fall of A to Y, tt, slew index 2 (0.245067 ns), load index 0 (0.00586994 pF)
-        (A => Y) = (0.0962652, 0.0643943);
+        // cell_rise and cell_fall of A to Y, tt, slew index 2 (0.244999 ns), load index 0 (0.00586913 pF)
+        (A => Y) = (0.0962675, 0.0644033);
     endspecify
 endmodule
 `endcelldefine

@@ -13,8 +13,8 @@ module mvh_lsefls_x1 (
     buf (Y, A);
 
     specify
-        // cell_rise and cell_fall of A to Y, tt, slew index 2 (0.245067 ns), load index 0 (0.00586994 pF)
-        (A => Y) = (0.380617, 1.30543);
+        // cell_rise and cell_fall of A to Y, tt, slew index 2 (0.244999 ns), load index 0 (0.00586913 pF)
+        (A => Y) = (0.807793, 2.08388);
     endspecify
 endmodule
 `endcelldefine

@@ -228,9 +228,13 @@ def device_sizes(name, path=None):
 def lsefls_x1(template, rules, layers):
     """Y = A, from an input that swings to VDDL.
 
-    The input stage (MN1, MP1, MP2, MN2) sits on the left, the pass stage (MN3, MP3) in the
-    middle and the output buffer (MN4, MP4, MN5, MP5) on the right. OUT reaches the gate of MP1
-    over Metal2, because the straps of V and B close it in on Metal1.
+    The supply column sits on the left, with the diodes MN1A and MN1B and the capacitor MCB in the
+    NMOS band under the capacitor MCV. The input stage (MP1, MP2, MN2) follows, then the pass stage
+    (MN3, MP3) and the output buffer (MN4, MP4, MN5, MP5). MP1 and MP2 may differ in width, so each
+    has an Activ of its own, joined at V on Metal1. MN2 sits under both, with its second gate under
+    the gate of MP2, and B climbs from its drain to a row of the gap that reaches the drain of MP2,
+    the pass gate and MCB. OUT reaches the gate of MP1 over Metal2, and V reaches the supply column
+    over Metal2 above the gap.
     """
     row = Row(template, rules)
     sizes = device_sizes("mvh_lsefls_x1")
@@ -239,29 +243,47 @@ def lsefls_x1(template, rules, layers):
         width, length, fingers = sizes[device]
         return MosStack(rules, kind, round(width / fingers, 6), lengths or length, 1 if lengths else fingers)
 
+    def single(*devices):
+        for device in devices:
+            if sizes[device][2] != 1:
+                raise RuleError(f"{device} is drawn as one finger")
+
     # Size each stack from the schematic
-    feedback = stack("MP1", "pmos", [sizes["MP1"][1], sizes["MP2"][1]])
-    if sizes["MP1"][0] != sizes["MP2"][0] or sizes["MP1"][2] != 1 or sizes["MP2"][2] != 1:
-        raise RuleError("MP1 and MP2 share a diffusion, so they need one finger each of one width")
-    diode, inverter = stack("MN1", "nmos"), stack("MN2", "nmos")
+    single("MN1A", "MN1B", "MCB", "MCV")
+    if sizes["MN1A"][0] != sizes["MN1B"][0]:
+        raise RuleError("MN1A and MN1B share a diffusion, so they need one width")
+    diodes = stack("MN1A", "nmos", [sizes["MN1A"][1], sizes["MN1B"][1]])
+    cap_b, cap_v = stack("MCB", "nmos"), stack("MCV", "pmos")
+    feedback, input_p = stack("MP1", "pmos"), stack("MP2", "pmos")
+    if feedback.fingers != 1 or input_p.fingers != 1:
+        raise RuleError("MP1 and MP2 are each drawn as one finger")
+    inverter = stack("MN2", "nmos")
     if inverter.fingers != 2:
         raise RuleError("MN2 is drawn as two fingers around the drain it shares with MP2")
     pass_n, pass_p = stack("MN3", "nmos"), stack("MP3", "pmos")
     first_n, first_p = stack("MN4", "nmos"), stack("MP4", "pmos")
     second_n, second_p = stack("MN5", "nmos"), stack("MP5", "pmos")
-    for nmos, pmos in ((diode, feedback), (inverter, feedback), (pass_n, pass_p), (first_n, first_p),
-                       (second_n, second_p)):
+    for nmos, pmos in ((diodes, cap_v), (cap_b, cap_v), (inverter, feedback), (inverter, input_p),
+                       (pass_n, pass_p), (first_n, first_p), (second_n, second_p)):
         row.check_fits(nmos.width, pmos.width)
 
     # Place stacks left to right, one Activ space apart
     space = rules["Act.b"]
-    x_feedback = 0.0
-    left = feedback.diffusion_centers(x_feedback)
-    x_inverter = round(left[2] - inverter.diffusion_centers(0)[1], 6)
-    if x_inverter < x_feedback + diode.extent + space - 1e-9:
-        raise RuleError("MN2 does not clear MN1 by Act.b under the shared drain of MP2")
-    x_pass = round(x_inverter + inverter.extent + space, 6)
-    x_first = round(x_pass + max(pass_n.extent, pass_p.extent) + space, 6)
+    x_diodes = 0.0
+    x_cap_b = round(diodes.extent + space, 6)
+    supply = round(max(x_cap_b + cap_b.extent, cap_v.extent), 6)
+    x_feedback = round(supply + space, 6)
+    x_input = round(x_feedback + feedback.extent + space, 6)
+    x_inverter = round(input_p.gate_spans(x_input)[0][0] - inverter.gate_spans(0)[1][0], 6)
+    if x_inverter < supply + space - 1e-9:
+        raise RuleError("MN2 does not clear the supply column by Act.b with its second gate under MP2")
+    x_pass = round(max(x_inverter + inverter.extent, x_input + input_p.extent) + space, 6)
+
+    # Line up the drains of MN3 and MP3, whose gate lengths may differ
+    drain_n, drain_p = pass_n.diffusion_centers(0)[1], pass_p.diffusion_centers(0)[1]
+    x_pass_n = round(x_pass + max(0.0, drain_p - drain_n), 6)
+    x_pass_p = round(x_pass + max(0.0, drain_n - drain_p), 6)
+    x_first = round(max(x_pass_n + pass_n.extent, x_pass_p + pass_p.extent) + space, 6)
     x_second = round(x_first + max(first_n.extent, first_p.extent) + space, 6)
     span = round(x_second + max(second_n.extent, second_p.extent), 6)
 
@@ -282,6 +304,10 @@ def lsefls_x1(template, rules, layers):
         raise RuleError("no placement puts Y on a Metal2 track inside the side margins")
     drawing = cell.drawing
     cell.pmos_implant()
+    contact = GateContact(rules)
+    via = Via1Array(rules)
+    half = rules["Cnt.a"] / 2
+    grow = max(rules["Mn.c"], (rules["Mn.a"] - rules["V1.a"]) / 2)
 
     # Draw the devices, NMOS on the bottom of their band and PMOS on the top of theirs
     n_low, p_high = row.nmos_low, row.pmos_high
@@ -290,14 +316,21 @@ def lsefls_x1(template, rules, layers):
         y = n_low if nmos else round(p_high - device.width, 6)
         return device.draw(drawing, round(x + shift, 6), y, **poly)
 
+    # Raise the gates of the diodes and MCB to contacts over their Activ
+    diode_row = round(snap_up(n_low + diodes.width + rules["Cnt.e"] + half, rules["grid"]) + rules["M1.c1"], 6)
+    cap_row = round(snap_up(n_low + cap_b.width + rules["Cnt.e"] + half, rules["grid"]) + rules["M1.c1"]
+                    + rules["M1.b"] - rules["M1.c1"], 6)
     p_pass_low = round(p_high - pass_p.width, 6)
     p_first_low = round(p_high - first_p.width, 6)
     p_second_low = round(p_high - second_p.width, 6)
-    mp12 = draw(feedback, x_feedback, False)
-    mn1 = draw(diode, x_feedback, True)
+    mn1 = draw(diodes, x_diodes, True, poly_high=round(diode_row + half + rules["Cnt.d"], 6))
+    mcb = draw(cap_b, x_cap_b, True, poly_high=round(cap_row + half + rules["Cnt.d"], 6))
+    mcv = draw(cap_v, 0.0, False)
+    mp1 = draw(feedback, x_feedback, False)
+    mp2 = draw(input_p, x_input, False)
     mn2 = draw(inverter, x_inverter, True)
-    mn3 = draw(pass_n, x_pass, True, poly_high=round(p_pass_low - rules["Gat.c"], 6))
-    mp3 = draw(pass_p, x_pass, False)
+    mn3 = draw(pass_n, x_pass_n, True, poly_high=round(p_pass_low - rules["Gat.c"], 6))
+    mp3 = draw(pass_p, x_pass_p, False)
     mn4 = draw(first_n, x_first, True, poly_high=round(p_first_low - rules["Gat.c"], 6))
     mp4 = draw(first_p, x_first, False)
     mn5 = draw(second_n, x_second, True, poly_high=round(p_second_low - rules["Gat.c"], 6))
@@ -313,44 +346,66 @@ def lsefls_x1(template, rules, layers):
         return drawing.box("Metal1.drawing", x0, low_device["columns"][low_index][1], x1,
                            high_device["columns"][high_index][3])
 
-    # Tie sources to the rails
-    for device, index in ((mn2, 0), (mn2, 2), (mn4, 0), (mn5, 0)):
+    # Tie sources and capacitor plates to the rails
+    for device, index in ((mcb, 0), (mcb, 1), (mn2, 0), (mn2, 2), (mn4, 0), (mn5, 0)):
         column = device["columns"][index]
         drawing.box("Metal1.drawing", column[0], 0, column[2], column[3])
-    for device, index in ((mp3, 0), (mp4, 0), (mp5, 0)):
+    for device, index in ((mcv, 0), (mcv, 1), (mp1, 0), (mp3, 0), (mp4, 0), (mp5, 0)):
         column = device["columns"][index]
         drawing.box("Metal1.drawing", column[0], column[1], column[2], template.height)
-    x0, x1 = column_x(mn1, 0)
-    drawing.box("Metal1.drawing", x0, mn1["columns"][0][1], x1, template.height)
+    supply_column = mn1["columns"][0]
+    drawing.box("Metal1.drawing", supply_column[0], supply_column[1], supply_column[2], template.height)
 
     # Join drains across the bands
-    strap(mn1, 1, mp12, 1)
-    bias = strap(mn2, 1, mp12, 2)
     out = strap(mn3, 1, mp3, 1)
     out_n = strap(mn4, 1, mp4, 1)
 
-    contact = GateContact(rules)
-    half = rules["Cnt.a"] / 2
+    # Join the drain of MP1 to the source of MP2
+    drain, source = mp1["columns"][1], mp2["columns"][0]
+    drawing.box("Metal1.drawing", drain[0], max(drain[1], source[1]), source[2], min(drain[3], source[3]))
 
-    # Tie the diode's gate to VDD just over its Activ
-    top = round(n_low + diode.width, 6)
-    low_row = round(snap_up(top + rules["Cnt.e"] + half, rules["grid"]) + rules["M1.c1"], 6)
-    gate = mn1["gates"][0]
-    drawing.box("GatPoly.drawing", gate[0], top, gate[1], low_row + half + rules["Cnt.d"])
-    pad = contact.draw(drawing, gate, low_row)
-    drawing.box("Metal1.drawing", column_x(mn1, 0)[0], pad[1], pad[2], pad[3])
+    # Tie the gate of MN1A to VDD and the gate of MN1B to V1, both just over their Activ
+    first_gate, second_gate = mn1["gates"]
+    pad = contact.draw(drawing, first_gate, diode_row)
+    drawing.box("Metal1.drawing", supply_column[0], pad[1], pad[2], pad[3])
+    pad = contact.draw(drawing, second_gate, diode_row)
+    middle = mn1["columns"][1]
+    drawing.box("Metal1.drawing", middle[0], middle[1], middle[2], pad[3])
+    drawing.box("Metal1.drawing", middle[0], pad[1], pad[2], pad[3])
+
+    # Contact the gate of MCV over the source of MN1B
+    source = mn1["columns"][2]
+    centre = round((source[0] + source[2]) / 2, 6)
+    reach = round(rules["Cnt.a"] / 2 + rules["Cnt.d"], 6)
+    tab = (round(centre - reach, 6), round(centre + reach, 6))
+    v_row = round(snap_up(diode_row + half + rules["Cnt.d"] + rules["Gat.b"] + rules["Cnt.d"] + half,
+                          rules["grid"]), 6)
+    top = round(v_row + half + rules["Cnt.e"], 6)
+    if top > mcv["activ"][1] + 1e-9:
+        raise RuleError("the gate contact of MCV does not keep Cnt.e from its Activ")
+    drawing.box("GatPoly.drawing", tab[0], v_row, tab[1], mcv["activ"][1])
+    contact.draw(drawing, tab, v_row)
+
+    # Carry V from the supply column to MP1 and MP2 over Metal2, above the gap
+    p_feedback_low = round(p_high - feedback.width, 6)
+    p_input_low = round(p_high - input_p.width, 6)
+    strip = round(min(p_feedback_low, p_input_low) - rules["M1.b"] - half - rules["M1.c1"], 6)
+    near = via.draw(drawing, centre, strip)
+    bridge = mp2["columns"][0]
+    far = via.draw(drawing, round((bridge[0] + bridge[2]) / 2, 6), strip)
+    drawing.box("Metal1.drawing", source[0], source[1], source[2], near[3])
+    drawing.box("Metal1.drawing", bridge[0], far[1], bridge[2], bridge[3])
+    drawing.box("Metal2.drawing", near[0] - rules["Mn.c1"], near[1] - grow, far[2] + rules["Mn.c1"], near[3] + grow)
 
     # Join both fingers of MN2 to the gate of MP2 and contact them as pin A
     n_top = round(n_low + inverter.width, 6)
     first, second = mn2["gates"]
-    p_feedback_low = round(p_high - feedback.width, 6)
-    drawing.box("GatPoly.drawing", first[0], n_top, first[1], p_feedback_low)
+    drawing.box("GatPoly.drawing", second[0], n_top, second[1], p_input_low)
     bar_low = round(n_top + rules["Gat.d"], 6)
     drawing.box("GatPoly.drawing", first[0], bar_low, second[1], round(bar_low + rules["Gat.a"], 6))
     wire_low = round(mn2["columns"][2][3] + rules["M1.c1"] + rules["M1.b"], 6)
     wire_high = round(wire_low + 2 * half + 2 * rules["M1.c1"], 6)
     a_row = round(wire_high + rules["M1.c1"], 6)
-    drawing.box("GatPoly.drawing", second[0], n_top, second[1], a_row + half + rules["Cnt.d"])
     pad = contact.draw(drawing, second, a_row, pad_width=PIN_WIDTH, pad_low=wire_low)
     left, right = cell.pin_span(pad[0], pad[2])
     input_pad = drawing.box("Metal1.drawing", left, pad[1], right, pad[3])
@@ -359,10 +414,17 @@ def lsefls_x1(template, rules, layers):
     drawing.box("Metal1.drawing", source[0], source[1], source[2], wire_high)
     cell.pin("A", input_pad)
 
-    # Carry B from the shared drain to the pass gate
+    # Carry B from the drain of MN2 to the drain of MP2, the pass gate and MCB
     b_row = round(input_pad[3] + rules["M1.b"] + half + rules["M1.c1"], 6)
     pad = contact.draw(drawing, mn3["gates"][0], b_row)
-    drawing.box("Metal1.drawing", bias[0], pad[1], pad[2], pad[3])
+    drain_n, drain_p = mn2["columns"][1], mp2["columns"][1]
+    drawing.box("Metal1.drawing", drain_n[0], drain_n[1], drain_n[2], pad[3])
+    drawing.box("Metal1.drawing", drain_n[0], pad[1], pad[2], pad[3])
+    drawing.box("Metal1.drawing", drain_p[0], pad[1], drain_p[2], drain_p[3])
+    gate = mcb["gates"][0]
+    width = round(rules["Cnt.a"] + 2 * rules["Cnt.d"], 6)
+    pad = contact.draw(drawing, (round(gate[1] - width, 6), gate[1]), cap_row)
+    drawing.box("Metal1.drawing", pad[0], pad[1], drain_n[2], pad[3])
 
     # Carry OUT and OUT_N to the buffer gates
     buffer_row = a_row
@@ -371,8 +433,7 @@ def lsefls_x1(template, rules, layers):
         drawing.box("Metal1.drawing", drain[0], pad[1], pad[2], pad[3])
 
     # Carry OUT to the gate of MP1 over Metal2
-    gate = mp12["gates"][0]
-    via = Via1Array(rules)
+    gate = mp1["gates"][0]
     reach = round(snap_up(rules["M1.d"] / PIN_WIDTH, 2 * rules["grid"]) / 2, 6)
     feedback_row = round(b_row + half + rules["M1.c1"] + rules["M1.b"] + reach, 6)
     drawing.box("GatPoly.drawing", gate[0], feedback_row - half - rules["Cnt.d"], gate[1], p_feedback_low)
@@ -381,7 +442,6 @@ def lsefls_x1(template, rules, layers):
     middle = round((gate[0] + gate[1]) / 2, 6)
     near = via.draw(drawing, middle, feedback_row)
     far = via.draw(drawing, round((out[0] + out[2]) / 2, 6), feedback_row)
-    grow = max(rules["Mn.c"], (rules["Mn.a"] - rules["V1.a"]) / 2)
     drawing.box("Metal2.drawing", near[0] - rules["Mn.c1"], near[1] - grow, far[2] + rules["Mn.c1"], near[3] + grow)
 
     # Join the output drains into pin Y over a Metal2 track
