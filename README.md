@@ -6,12 +6,12 @@ Each cell is drawn from source on every build by the library's own PCells (Pytho
 
 ## Cells
 
-These cells are built now. The areas are the figures `CELL.area_um2` of the `signoff run` in the CI runs listed under Build times.
+These cells are built now. The areas are the figures `CELL.area_um2` of the `signoff run` in the CI run listed under Build times.
 
 | Cell | Function | Pins | Size (um) | Area (um2) |
 |---|---|---|---|---|
 | mvh_inv_x1 | Y = !A | A, Y, VDD, VSS | 1.44 by 5.04 (3 sites) | 7.2576 |
-| mvh_lsefls_x1 | Y = A, with A from 0 to VDDL and Y from 0 to VDD | A, Y, VDD, VSS | 7.68 by 5.04 (16 sites) | 38.7072 |
+| mvh_lsefls_x1 | Y = A, with A from 0 to VDDL and Y from 0 to VDD | A, Y, VDD, VSS | 12.00 by 5.04 (25 sites) | 60.48 |
 | mvh_tap | NWell tie to VDD, substrate tie to VSS | VDD, VSS | 0.96 by 5.04 (2 sites) | 4.8384 |
 
 cells/library.toml gives each cell's function, from which the characteriser finds the arcs and the Verilog writer builds the model. mvh_tap is a physical cell. Its Liberty entry has its area and supply pins, is marked dont_use and dont_touch, and has no arc.
@@ -24,36 +24,53 @@ mvh_lsefls_x1 is the EF-LS shifter of the thesis *Voltage Scaling Interfaces for
 
 | Device | Size W/L (um) | Terminals | Role |
 |---|---|---|---|
-| MN1 | 1.0/0.45 | VDD to V, gate on VDD | diode that makes the virtual supply V (the thesis's node A) one threshold under VDD |
+| MN1A, MN1B | 1.0/0.45 each | VDD to V1 to V, each gate on its drain | two diode drops that make the virtual supply V (the thesis's node A) while OUT is high |
 | MP1 | 0.5/0.45 | VDD to V, gate on OUT | lifts V to VDD while OUT is low |
-| MP2, MN2 | 0.5/1.0, 2.0/0.45 (two fingers) | V to B to VSS, gates on A | input inverter on the virtual supply |
-| MP3 | 0.5/0.45 | VDD to OUT, gate on B | pulls OUT up when A is high |
-| MN3 | 0.5/0.45 | A to OUT, gate on B | pass transistor that passes a low A to OUT |
+| MP2, MN2 | 1.0/0.45, 2.0/0.45 (two fingers) | V to B to VSS, gates on A | input inverter on the virtual supply |
+| MP3 | 0.5/1.0 | VDD to OUT, gate on B | pulls OUT up when A is high |
+| MN3 | 1.0/0.45 | A to OUT, gate on B | pass transistor that passes a low A to OUT |
 | MP4, MN4 | 1.0/0.45, 1.0/0.45 | OUT to OUT_N | first buffer stage |
 | MP5, MN5 | 2.0/0.45, 1.0/0.45 | OUT_N to Y | second buffer stage |
+| MCB | 1.2/1.665 | gate on B, drain, source and body on VSS | gate capacitor that damps B on both edges of A |
+| MCV | 2.0/4.0 | gate on V, drain, source and body on VDD | gate capacitor that holds V up while MP2 charges B |
 
-The buffer keeps the load off the pass transistor. Without it, MN3 returns the charge of the load into the 1.2 V input net, and the charge drawn by A varies with the load by 2 to 3 times (finding R7 of the design review). The sizing study hardlib/study/sizing_efls.py ran both forms and 48 candidates at tt and ss on the schematic, and doc/study_efls.md is its report. You run it again with `make study`, which takes about two minutes on eight cores and is not part of `make check`. It chose the drawn sizing as the fastest candidate at ss that converts down to 0.90 V of VDDL at both corners, keeps the input kick under 0.25 of VDDL and the pin charge steady across loads, and draws at most 200 nA from VDD with A high.
+With A high, OUT is high and MP1 is off, so V rests two thresholds under VDD and MP2 stays off. The cell then draws a static current of picoamperes, where a single drop left MP2 conducting. When A falls, MP2 charges B from V, MN3 pulls OUT down against MP3, and OUT turns MP1 on, which lifts V to VDD. MCV supplies the charge of B while V still rests low, because the diodes alone recharge V only slowly. A fast edge on A couples into B through MN2, MP2 and the channel of MN3, and MCB keeps every terminal pair within 3.6 V (finding U1 of the design review). The buffer keeps the load off the pass transistor. Without it, MN3 returns the charge of the load into the 1.2 V input net, and the charge drawn by A varies with the load by 2 to 3 times (finding R7).
 
-The Liberty marks the cell `is_level_shifter : true` and `level_shifter_type : LH`. Pin A has `level_shifter_data_pin`, `input_signal_level : VDDL` and `input_voltage_range (1.08, 1.32)`, and Y has `output_voltage_range (3, 3.6)`. The ranges are the supplies of the kit's own sg13g2_io Liberty files, and tech/characterisation.toml holds them. Characterisation drives A from 0 V to VDDL, the corner parameter `vddl`, and measures each delay from A at VDDL/2. `signoff run` drives A in the same way, from the `levels` key of the cell in signoff/hardlib.toml.
+The sizing study hardlib/study/sizing_efls.py ran 72 two-drop candidates at tt and ss on the schematic, and doc/study_efls.md is its report. It keeps the one-drop cell that was drawn before as the earlier design. You run it again with `make study`, which takes about 20 minutes on eight cores and is not part of `make check`. Every candidate met the clauses of the study, and it chose the fastest mean delay at ss among those whose estimated area is no larger than the kit's sg13g2_LevelUp. The drawn cell takes 25 sites, the same as the estimate.
 
-These figures come from the Liberty of the CI runs listed under Build times, at slew index 2 and load index 2 of each corner. The static current is the leakage power of each state divided by VDD.
+The Liberty marks the cell `is_level_shifter : true` and `level_shifter_type : LH`. Pin A has `level_shifter_data_pin`, `input_signal_level : VDDL` and `input_voltage_range (1.08, 1.32)`, and Y has `output_voltage_range (3, 3.6)`. The ranges are the supplies of the kit's own sg13g2_io Liberty files, and tech/characterisation.toml holds them. Characterisation drives A from 0 V to VDDL, the corner parameter `vddl`, and measures each delay from A at VDDL/2. Each edge starts from the DC operating point, so the falling edge starts with V two thresholds under VDD, as after a long hold with A high. The cell settles for 30 ns after each edge (`settle_ns` in tech/characterisation.toml). `signoff run` drives A in the same way, from the `levels` key of the cell in signoff/hardlib.toml, and holds each logic vector for 12 ns (`step_ns`), twice the slowest fall of the ss Liberty.
+
+These figures come from the Liberty of the CI run listed under Build times, at slew index 2 and load index 2 of each corner. The static current is the leakage power of each state divided by VDD.
 
 | Figure | tt | ss |
 |---|---|---|
-| Input slew, load | 0.245 ns, 22.6 fF | 0.293 ns, 22.1 fF |
-| Delay A to Y rising, falling, mean | 0.451 ns, 1.367 ns, 0.909 ns | 0.749 ns, 2.671 ns, 1.710 ns |
-| Static current from VDD, A low | 0.66 pA | 73.6 pA |
-| Static current from VDD, A high | 190.8 nA | 65.8 nA |
-| Pin capacitance of A, rising and falling | 17.6 fF, 43.6 fF | 17.2 fF, 44.1 fF |
-| min_capacitance, max_capacitance of Y | 5.87 fF, 86.8 fF | 5.62 fF, 86.8 fF |
+| Input slew, load | 0.245 ns, 22.5 fF | 0.293 ns, 22.0 fF |
+| Delay A to Y rising, falling, mean | 0.878 ns, 2.147 ns, 1.512 ns | 1.728 ns, 5.175 ns, 3.451 ns |
+| Static current from VDD, A low | 0.62 pA | 67.9 pA |
+| Static current from VDD, A high | 25.6 pA | 135.5 pA |
+| Pin capacitance of A, rising and falling | 21.3 fF, 60.2 fF | 20.3 fF, 68.1 fF |
+| min_capacitance, max_capacitance of Y | 5.87 fF, 86.4 fF | 5.62 fF, 86.4 fF |
 
-The falling output is the slow edge. B rises from the virtual supply through the long MP2, and MN3 then pulls OUT down against MP3 until OUT turns MP1 on and V reaches VDD. With A high, MP2 still conducts from V, which is why the cell draws a static current. The pin capacitance of A on a falling edge holds the charge of OUT, which the pass transistor returns to the input net. It does not depend on the load on Y.
+The falling output is the slow edge. B rises from V through MP2, and MN3 then pulls OUT down against MP3 until OUT turns MP1 on and V reaches VDD. The pin capacitance of A on a falling edge holds the charge of OUT, which the pass transistor returns to the input net. It does not depend on the load on Y.
 
-signoff does not simulate the study again, so tests/test_crosscheck.py runs the study's winner on its schematic with a straight ramp on A at slew index 2 and a load at load index 2, and compares its delays with the Liberty. It fails beyond 20% or when the falling delay is not the longer one. Run on the clean clone of commit def4d4c, the schematic gave 0.435 ns rising and 1.210 ns falling at tt (Liberty 0.451 ns and 1.367 ns) and 0.708 ns and 2.317 ns at ss (Liberty 0.749 ns and 2.671 ns). The schematic has none of the cell's 7.9 fF of extracted wiring, which is why it is faster.
+signoff does not simulate the study again, so tests/test_crosscheck.py runs the study's winner on its schematic with a straight ramp on A at slew index 2 and a load at load index 2, and compares its delays with the Liberty. It fails beyond 20% or when the falling delay is not the longer one. Run on the working tree that became the CI run's commit, the schematic gave 0.853 ns rising and 1.905 ns falling at tt (Liberty 0.878 ns and 2.147 ns) and 1.661 ns and 4.395 ns at ss (Liberty 1.728 ns and 5.175 ns). The schematic has none of the cell's 11.6 fF of extracted wiring, which slows the fall most, because MP2 must charge it from V.
 
-The study also runs the kit's own sg13g2_LevelUp from its SPICE netlist in the same testbench. At ss it is about 10% faster on the mean delay, draws under 0.1 nA from VDD in either state and barely disturbs its input, but it takes 64.9 um2 against 38.7 um2 and needs a VDDL supply pin. It does not convert at 0.90 V of VDDL at either corner. The study's report gives both cells side by side.
+### Beside the kit's shifter
 
-The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) removes MN1 from a copy of the schematic and the assembler. Its build, `make cell CELL=mvh_lsefls_x1`, redraws and extracts that cell alone, and `signoff run` expects its logic check to fail at ss.
+hardlib/study/levelup.py runs the extracted cell and the kit's sg13g2_LevelUp, from its SPICE netlist, on the same decks, and doc/levelup.md is its report with the method of each figure. A takes a straight ramp at slew index 2 of the cell's Liberty and Y carries load index 2, as in the table above. You run it with `python -m hardlib.study.levelup --report doc/levelup.md`, which takes about 20 seconds on eight cores and is not part of `make check`.
+
+| Figure | mvh_lsefls_x1, tt | sg13g2_LevelUp, tt | mvh_lsefls_x1, ss | sg13g2_LevelUp, ss |
+|---|---|---|---|---|
+| Area (um2) | 60.48 | 64.94 | 60.48 | 64.94 |
+| Delay rising, falling, mean (ns) | 0.878, 2.146, 1.512 | 0.657, 0.705, 0.681 | 1.728, 5.175, 3.451 | 1.481, 1.362, 1.421 |
+| Energy per cycle (fJ) | 943.2 | 890.5, of which 21.5 from VDDL | 790.2 | 800.7, of which 15.9 from VDDL |
+| Static current from VDD, A low and high (nA) | 0.000616, 0.0256 | 0.00119, 0.000575 | 0.0679, 0.136 | 0.0918, 0.0412 |
+| Static current from VDDL, A low and high (nA) | no VDDL pin | 0.17, 0.154 | no VDDL pin | 0.713, 1.76 |
+| Lowest working VDDL (V) | 0.910 | 0.929 | 0.892 | 0.933 |
+
+The kit's cell is about twice as fast. It takes 7% more area, and the energy per cycle of the two cells lies within 6% of each other. It needs a VDDL pin, holds two thin-oxide devices on that supply, and at ss draws 1.76 nA from VDDL with A high, over the 1 nA that static_efls allows this library's shifters. The EF-LS converts down to a lower VDDL at both corners.
+
+The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) removes MN1A from a copy of the schematic and the assembler, which opens the diode chain. Its build, `make cell CELL=mvh_lsefls_x1`, redraws and extracts that cell alone, and `signoff run` expects its logic check to fail at tt. At tt the copy powers up with V low and Y high while A is low. At ss its operating point finds the working state, and MCV holds V up through each logic step, so the ss check does not catch it.
 
 ## Row
 
@@ -154,7 +171,7 @@ The library figures of a corner (min_capacitance, the fastest edge and the slew 
 
 The Verilog models use one Liberty entry for every delay: corner tt, slew index 2 and load index 0 (the middle input slew into the least load). Each specify path names its entry in a comment. With `USE_POWER_PINS` defined, each model also has VDD and VSS ports.
 
-These figures of mvh_inv_x1 come from the characterisation in the CI runs listed under Build times. The delays are the table entries at slew index 2 and load index 2.
+These figures of mvh_inv_x1 come from the characterisation in the CI run listed under Build times. The delays are the table entries at slew index 2 and load index 2.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -190,7 +207,7 @@ The bench takes each device's terminal nets from the extracted netlist and recor
 
 ### VDDL sweep
 
-The sweep finds the lowest VDDL at which a shifter converts, by the rule of signoff's logic check: Y ends each edge within 10% of VDD of its rail. Each point is one deck with two instances. In one, A rises from a DC operating point with A low, and in the other A falls from a DC operating point with A high. Y must hold the old rail just before the edge and reach the new one 5 ns after it (`step_ns` in benches/vddl_sweep.toml). The logic check derives a longer step of its own from the Liberty, so the figure can only err high. A is driven by a straight ramp at the cell's first slew index, as in the logic check, and Y carries the Liberty max_capacitance. The search bisects 8 times between 0.5 V and the corner's VDDL and reports the lowest VDDL that converted, within 2.7 mV of the edge. A cell that does not convert at the corner's VDDL fails the bench. A shifter joins the sweep with a `[cell.NAME]` table in benches/vddl_sweep.toml and its name in the bench's cell list.
+The sweep finds the lowest VDDL at which a shifter converts, by the rule of signoff's logic check: Y ends each edge within 10% of VDD of its rail. Each point is one deck with two instances. In one, A rises from a DC operating point with A low, and in the other A falls from a DC operating point with A high. Y must hold the old rail just before the edge and reach the new one 12 ns after it (`step_ns` in benches/vddl_sweep.toml), the step that signoff's logic check takes for the cell. A test holds the two equal. A is driven by a straight ramp at the cell's first slew index, as in the logic check, and Y carries the Liberty max_capacitance. The search bisects 8 times between 0.5 V and the corner's VDDL and reports the lowest VDDL that converted, within 2.7 mV of the edge. A cell that does not convert at the corner's VDDL fails the bench. A shifter joins the sweep with a `[cell.NAME]` table in benches/vddl_sweep.toml and its name in the bench's cell list.
 
 ### Input kick
 
@@ -202,44 +219,37 @@ The static bench runs a DC operating point (`.op`) of each shifter of benches/st
 
 The bench prints the current that each supply port draws in each state, and the current of each input's source, which it does not count. The figure is the greatest over both states of the currents from VDD and, on a cell with a VDDL port, from VDDL, in nA. A supply that returns current is printed with its sign and counts as zero, so a return into VDDL cannot hide a draw from VDD. A state whose supplies together return more than 1 pA, ngspice's default current tolerance, fails the bench. The DCVS and Puri shifters join the bench with a `[cell.NAME]` table each and their names in the bench's cell list.
 
-The figures below of the one-drop mvh_lsefls_x1 come from `python -m hardlib.qa.static --corner tt` and `--corner ss`, run on the netlist that `make extract` writes for that cell.
-
-| Corner | Current from VDD, A low | Current from VDD, A high |
-|---|---|---|
-| tt | 0.000659 nA | 190.863 nA |
-| ss | 0.0736 nA | 65.838 nA |
-
-efls_max_na is the current with A high at both corners, so static_efls fails at both, against at most 1 nA. The row stays in signoff/pending until the two-drop redraw of step 4. The source of A carries under 0.012 nA in every state.
+The static row's figures are in the table under Figures. Each state of the figure there is the leakage of the same state in the Liberty, divided by VDD, as the cross-check below compares.
 
 ### Figures
 
-These figures come from the `signoff run` of both CI runs listed under Build times, which gave the same figures.
+These figures come from the `signoff run` of the CI run listed under Build times.
 
 | Row | tt | ss | Limit |
 |---|---|---|---|
-| rated_hv | 3.832 V, X1 (XMN3) gate to body, A rising to 1.32 V | 3.570 V, the same device and edge | at most 3.6 V |
-| convert_margin_efls | 0.806 V | 0.795 V | at most 0.97 V |
-| input_kick_efls | 0.078, on the falling edge | 0.073, on the falling edge | at most 0.25 |
+| rated_hv | 3.520 V, X6 (XMN2) drain to source, A rising to 1.32 V | 3.233 V, X5 (XMP2) drain to body, A falling from 1.32 V | at most 3.6 V |
+| convert_margin_efls | 0.910 V | 0.892 V | at most 0.97 V |
+| input_kick_efls | 0.047, on the falling edge | 0.043, on the falling edge | at most 0.25 |
+| static_efls | 0.0256 nA, A high | 0.136 nA, A high | at most 1 nA |
 
-rated_hv fails at tt on mvh_lsefls_x1, so it stays in signoff/pending. When A rises in 30 ps, the edge couples through the gates of MN2 and MP2 into B, which rises past VDD, and MN3 sees B between its gate and its body. The same edge to the corner's VDDL gives 3.818 V. mvh_inv_x1 reaches 3.476 V at tt and 3.170 V at ss, where its input overshoots VDD as the driver's output starts to fall. The redraw of the EF-LS in step 4 of the plan adds capacitance on B and V against this (finding U1 of the design review).
+At tt the greatest terminal voltage comes as A rises to 1.32 V in 30 ps. The edge couples through MN2, MP2 and the channel of MN3 into B, which rises past VDD while MN2's source sits on VSS, and MCB holds the rise to 0.22 V. At ss it comes as A falls. MN2 turns off before MP2's channel forms, and that channel's charge comes from B, which dips under VSS while MP2's body sits on VDD. mvh_inv_x1 reaches 3.476 V at tt and 3.170 V at ss, where its input overshoots VDD as the driver's output starts to fall.
 
-The falling edge of A sets the input kick. B rises, MN3 turns on, and OUT returns its charge into A, whose bump peaks 1.3 ns after the edge at tt and 2.7 ns after it at ss. The charge drawn through A on that edge, 52.3 fC at tt, is the Liberty's falling pin capacitance of A (43.6 fF) times VDDL.
+The falling edge of A sets the input kick. B rises, MN3 turns on, and OUT returns its charge into A.
 
 ### Cross-checks
 
-signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The numbers of the first three rows come from runs of their tests with `pytest -s` in the clean clone of ffe9328.
+signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The overshoot row comes from a run of its test with `pytest -s` in the clean clone of ffe9328, and the other rows from runs of their tests with `pytest -s` on the working tree that became the CI run's commit.
 
 | Figure | Bench | Second method | Test, and what fails it |
 |---|---|---|---|
 | Overshoot of the driven input of mvh_inv_x1 over VDD | 0.176 V at tt, 0.170 V at ss | 0.192 V and 0.184 V by hand. The driver's PMOS holds its output at VDD through its on-resistance (2.49 kOhm at tt) while the rising input couples C_gd dV/dt into it (1.88 fF of 7.49 fF on the node). The node charges with the time constant of that resistance and the node's capacitance until the input reaches the driver's switching threshold | tests/test_qa_stress_hand.py, outside 0.8 to 1.25 of the hand result, or an overshoot below 0 V or on the wrong edge |
-| Lowest working VDDL at ss | 0.795 V | a deck of the test's own converts at that VDDL and fails 20 mV under it | tests/test_qa_vddl_sweep.py |
-| Input kick at tt | 0.078 | 0.090 from a charge balance at OUT's steepest fall: the current that OUT, MP3 and the rising B and V push into A, against the sink current of sg13g2_buf_1 (967 Ohm) | tests/test_qa_input_kick.py, outside 0.7 to 1.4 of the estimate |
-| Static current of mvh_lsefls_x1 in each state, tt and ss | the four currents of the Static table | the Liberty's leakage_power of the same state over VDD, which agreed to 5 digits | tests/test_qa_static.py, outside 0.8 to 1.25 of the Liberty's value of the same state |
+| Lowest working VDDL at ss | 0.892 V | a deck of the test's own converts at that VDDL and fails 20 mV under it | tests/test_qa_vddl_sweep.py |
+| Input kick at tt | 0.047 | 0.049 from a charge balance at OUT's steepest fall: the current that OUT, MP3 and the rising B and V push into A, against the sink current of sg13g2_buf_1 (967 Ohm) | tests/test_qa_input_kick.py, outside 0.7 to 1.4 of the estimate |
+| Static current of mvh_lsefls_x1 in each state, tt and ss | 0.000616 nA and 0.0256 nA at tt, 0.0679 nA and 0.136 nA at ss, with A low and high | the Liberty's leakage_power of the same state over VDD, which agreed to 5 digits | tests/test_qa_static.py, outside 0.8 to 1.25 of the Liberty's value of the same state |
 
-The characteriser's leakage comes from a DC operating point of a deck that hardlib/char writes, so the static row checks the bench's deck and its reading of the currents, not the simulator. A swap of A low and A high fails because each state is compared with its own Liberty state, as long as the two states differ by more than a factor of 1.56. The static row's numbers come from a run of its test with `pytest -s` on the same netlist as the Static table, not in the clean clone.
+The characteriser's leakage comes from a DC operating point of a deck that hardlib/char writes, so the static row checks the bench's deck and its reading of the currents, not the simulator. A swap of A low and A high fails because each state is compared with its own Liberty state, as long as the two states differ by more than a factor of 1.56. They differ by 41 times at tt and 2.0 times at ss.
 
-The charge balance of the input kick takes the slopes of OUT, OUT_N, B and V and the current of MP3 from a finer transient of the same circuit, so it is independent of the waveform of A but not of the simulation. The plain charge-sharing estimate from OUT's own capacitance comes to 0.046, because OUT_N rises while OUT falls and MP3 still supplies current.
-
+The charge balance of the input kick takes the slopes of OUT, OUT_N, B and V and the current of MP3 from a finer transient of the same circuit, so it is independent of the waveform of A but not of the simulation.
 ## Housekeeping block
 
 The housekeeping block is a real routed block that uses every row cell of the library, so `signoff run` can judge the cells placed, abutted and routed (its `routed` check). Every later cell joins it in the change that draws the cell.
@@ -260,20 +270,20 @@ block/housekeeping.v is a structural netlist of 40 instances. Each of the eight 
 |---|---|---|
 | netlist, u_shift_0 to u_shift_7 | mvh_lsefls_x1 | 8 |
 | netlist, every other instance | mvh_inv_x1 | 32 |
-| added by the row placement | mvh_tap | 6 |
+| added by the row placement | mvh_tap | 10 |
 
 ### Rows
 
-block/rows.toml lists each row from left to right, with mvh_tap at each end and one in the middle. hardlib/block/rows.py checks the rows and writes their placement for OpenROAD. It refuses rows of unequal width, because the shorter row would leave a gap, a row that does not start and end with a tap, and taps more than 30 um apart (centre to centre). Every netlist instance must be placed exactly once. Rows alternate between R0 and MX from the bottom, so neighbouring rows share a rail.
+block/rows.toml lists each row from left to right, with mvh_tap at each end and after each group of a shifter and its three inverters. hardlib/block/rows.py checks the rows and writes their placement for OpenROAD. It refuses rows of unequal width, because the shorter row would leave a gap, a row that does not start and end with a tap, and taps more than 30 um apart (centre to centre). Every netlist instance must be placed exactly once. Rows alternate between R0 and MX from the bottom, so neighbouring rows share a rail.
 
 | Item | Value |
 |---|---|
-| Rows | 2, each of 118 sites (56.64 um) |
-| Row content | mvh_tap, 4 mvh_lsefls_x1 and 16 mvh_inv_x1 in two halves, with mvh_tap between and after them |
-| Tap spacing | 27.84 um between tap centres |
-| Core | 56.64 um by 10.08 um, 570.93 um2 |
-| Die | 66.24 um by 30.24 um |
-| Utilisation | 100% of the core with the taps, 94.92% without them |
+| Rows | 2, each of 158 sites (75.84 um) |
+| Row content | 4 groups of one mvh_lsefls_x1 and 3 mvh_inv_x1, 4 more mvh_inv_x1 after the second and fourth groups, and 5 mvh_tap |
+| Tap spacing | at most 20.16 um between tap centres |
+| Core | 75.84 um by 10.08 um, 764.47 um2 |
+| Die | 85.44 um by 30.24 um |
+| Utilisation | 100% of the core with the taps, 93.67% without them |
 
 ### Flow
 
@@ -310,59 +320,58 @@ block/flow/gds.py streams the DEF with the kit's layer map and reads the cells' 
 | limits | `python -m hardlib.block.limits`, at tt and ss | an output load outside its Liberty min_capacitance or max_capacitance, or an input slew past max_transition, by OpenSTA with the routed parasitics |
 | precheck | `python -m hardlib.block.precheck` | an error of the kit's run_drc.py in precheck mode with antenna rules, after the kit's filler, unless its rule stands in signoff/pending |
 
-The kit's filler fills only inside a seal ring, so the precheck places the block in the kit's seal ring (sealring.py) of 186.24 um, fills it and runs the DRC on that tile. The ring's hole is 35% of the tile, so the global density rules fail. Each stands in signoff/pending as `housekeeping:precheck:RULE` with its figure, and doc/precheck.md is the report of the run named in its text. A pending row whose rule has no error left fails the precheck, so you remove the row.
+The kit's filler fills only inside a seal ring, so the precheck places the block in the kit's seal ring (sealring.py) of 205.44 um, fills it and runs the DRC on that tile. The ring's hole, 132.6 um on a side on Metal1, is 42% of the tile, so the global density rules fail. Each stands in signoff/pending as `housekeeping:precheck:RULE` with its figure, and doc/precheck.md is the report of the run named in its text. A pending row whose rule has no error left fails the precheck, so you remove the row.
 
 ### Figures
 
-These figures come from the CI run on commit def4d4c on eight cores listed under Build times.
+These figures come from the 2-core CI run on commit 5c2c324 listed under Build times.
 
 | Figure | tt | ss |
 |---|---|---|
 | Violations left by the detailed router | 0 | |
-| Routed wire, vias | 390 um (145 um on Metal2, 245 um on Metal3), 106 vias | |
+| Routed wire, vias | 427 um (158 um on Metal2, 269 um on Metal3), 104 vias | |
 | Least output load | 5.99 fF at u_drive_0/Y (min_capacitance 5.87 fF) | 5.76 fF (min_capacitance 5.62 fF) |
-| Greatest output load | 29.66 fF at u_mode/Y | 29.42 fF |
-| Greatest input slew | 0.292 ns at u_mode_drive/A | 0.455 ns |
-| signoff routed | LVS (144 devices) and DRC clean, 5 of 5 items | |
+| Greatest output load | 29.41 fF at u_mode/Y | 29.15 fF |
+| Greatest input slew | 0.290 ns at u_mode_drive/A | 0.451 ns |
+| signoff routed | LVS (168 devices) and DRC clean, 5 of 5 items | |
 | Precheck | 797 rules, errors only in the 9 global density rules, 0 from the 31 antenna rules | |
 
 tests/test_crosscheck.py adds the extracted capacitance of the net stored_0 and three Liberty pin capacitances by hand and compares the sum with the load that the limits check reads from OpenSTA, at both corners.
 
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones with an empty HOME. One ran on the 8-core development machine on commit ee88395, and one was limited to two of its cores with `taskset -c 0,1` on commit ffe9328, which differs from ee88395 only in how the benches read their settings. Both ended with `SIGNOFF OPEN` and exit code 0. `signoff run` includes the three benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`) is not part of CI.
+Each Make stage prints its wall time. The figures below come from a run of `bash .ci/run` on a clean clone with an empty HOME, limited to two cores of the 8-core development machine with `taskset -c 0,1` on commit 5c2c324, while the sizing study ran on the other six. It ended with `SIGNOFF OPEN` and exit code 0. `signoff run` includes the four benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`) and the comparison with sg13g2_LevelUp are not part of CI.
 
-| Stage | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| gds | 1.1 | 0.8 |
-| lef | 1.5 | 1.1 |
-| extract | 4.7 | 4.7 |
-| char | 39.3 | 47.8 |
-| lib | 0.8 | 1.2 |
-| verilog | 1.1 | 1.8 |
-| block | 3.4 | 3.5 |
-| test | 62.8 | 65.6 |
-| kept | 0.1 | 0.1 |
-| limits | 1.0 | 1.1 |
-| precheck | 52.9 | 134.3 |
-| signoff | 33.7 | 86.0 |
-| whole .ci/run | 205 | 350 |
+| Stage | 2 cores (s) |
+|---|---|
+| gds | 1.4 |
+| lef | 1.6 |
+| extract | 6.9 |
+| char | 104 |
+| lib | 1.3 |
+| verilog | 1.8 |
+| block | 5.6 |
+| test | 189.6 |
+| kept | 0.2 |
+| limits | 1.6 |
+| precheck | 193.9 |
+| signoff | 132.4 |
+| whole .ci/run | 643 |
 
-Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cores in the clean clone of ffe9328, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time.
+Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cores in the clean clone of 5c2c324, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time. The static bench runs one operating point.
 
 | Bench | tt (s) | ss (s) |
 |---|---|---|
-| stress | 11.2 | 8.4 |
-| vddl_sweep | 9.1 | 9.0 |
-| input_kick | 2.8 | 2.7 |
+| stress | 15.6 | 15.6 |
+| vddl_sweep | 13.1 | 12.3 |
+| input_kick | 3.0 | 2.9 |
+| static | 1.4 | 1.2 |
 
-The static bench came later and was not part of these runs. Run the same way on two cores, outside a clean clone and while other jobs shared the machine, it took 1.3 s at each corner, of which its one ngspice run took 0.4 s.
+The test stage grew from 65.6 s in the 2-core run on ffe9328 to 189.6 s, because the tests of the sizing study and of the comparison with sg13g2_LevelUp each run their decks once, and the characteriser's tests now start every edge from the DC state. pytest runs one test at a time, so the test stage takes about as long on eight cores.
 
-The test stage grew from 39.3 s in the 2-core run on def4d4c to 65.6 s with the benches, because their tests run each bench and its cross-check once. pytest runs one test at a time, so the test stage takes about as long on eight cores.
+The two-drop mvh_lsefls_x1 settles for 30 ns after each edge, so the char stage took 104.0 s on two cores, against 47.8 s with the one-drop cell. Its max_capacitance search at ss alone took 35.0 s.
 
-mvh_lsefls_x1 doubles the characterisation time. Its max_capacitance search at ss took 11.3 s on two cores, and its tables took about 5 s at each corner.
-
-The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, and the block's place and route takes about 3 s.
+The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, 193.9 s on two cores, and the block's place and route takes about 6 s.
 
 In the two runs on commit df8cc0d, characterisation of the two cells took about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in those runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
 
@@ -378,7 +387,7 @@ The thirteen cells of the plan are projected from these costs. A deck of five 48
 | pins, library figures and max_capacitance of every cell | | | 300 |
 | total | 12 | 6 | about 3,600 |
 
-That is about 30 minutes on two cores, over the 25 minutes that the plan allows for characterisation. The constraint tables of the flip-flop carry most of it, so the first levers are fewer bisection steps and a 2 by 2 or 3 by 2 constraint grid where the arcs check still passes.
+That is about 30 minutes on two cores, over the 25 minutes that the plan allows for characterisation. The projection predates the two-drop EF-LS, whose 30 ns settling time makes the shifters' line low, so the projection is a floor. The constraint tables of the flip-flop carry most of it, so the first levers are fewer bisection steps and a 2 by 2 or 3 by 2 constraint grid where the arcs check still passes.
 
 ## Open items
 
@@ -395,10 +404,11 @@ signoff/pending lists every figure that is not met yet and every cell, bench, st
 | hardlib/char/ | bench writer, ngspice run pool, measurements and characterisation phases |
 | hardlib/views/ | LEF, Liberty and Verilog writers, with the jinja2 templates in templates/ |
 | hardlib/qa/ | the specification's benches, their signoff environment and a SPICE netlist reader |
+| hardlib/study/ | the EF-LS sizing study and the comparison with the kit's sg13g2_LevelUp |
 | hardlib/logic.py | reader of Liberty functions, shared by the characteriser and the view writers |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty files and Verilog models |
 | signoff/ | sign-off configuration, the locked specification, the pending list |
 | hardlib/block/ | row placement, netlist-kept check, load and slew check, precheck driver |
 | block/ | housekeeping netlist, SDC, rows file, flow scripts in flow/ and the platform in platform/ |
 | tests/ | pytest tests, and their inputs in tests/cases/ |
-| doc/ | review table, precheck report |
+| doc/ | review table, precheck report, the study's report and the comparison with sg13g2_LevelUp |
