@@ -6,7 +6,7 @@ Each cell is drawn from source on every build by the library's own PCells (Pytho
 
 ## Cells
 
-These cells are built now. The areas are the figures `CELL.area_um2` of the `signoff run` in the CI run listed under Build times.
+These cells are built now. The areas are the figures `CELL.area_um2` of the `signoff run` in the CI runs listed under Build times.
 
 | Cell | Function | Pins | Size (um) | Area (um2) |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The sizing study hardlib/study/sizing_efls.py ran 72 two-drop candidates at tt a
 
 The Liberty marks the cell `is_level_shifter : true` and `level_shifter_type : LH`. Pin A has `level_shifter_data_pin`, `input_signal_level : VDDL` and `input_voltage_range (1.08, 1.32)`, and Y has `output_voltage_range (3, 3.6)`. The ranges are the supplies of the kit's own sg13g2_io Liberty files, and tech/characterisation.toml holds them. Characterisation drives A from 0 V to VDDL, the corner parameter `vddl`, and measures each delay from A at VDDL/2. Each edge starts from the DC operating point, so the falling edge starts with V two thresholds under VDD, as after a long hold with A high. The cell settles for 30 ns after each edge (`settle_ns` in tech/characterisation.toml). `signoff run` drives A in the same way, from the `levels` key of the cell in signoff/hardlib.toml, and holds each logic vector for 12 ns (`step_ns`), twice the slowest fall of the ss Liberty.
 
-These figures come from the Liberty of the CI run listed under Build times, at slew index 2 and load index 2 of each corner. The static current is the leakage power of each state divided by VDD.
+These figures come from the Liberty of the CI runs listed under Build times, at slew index 2 and load index 2 of each corner. The static current is the leakage power of each state divided by VDD.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -53,7 +53,7 @@ These figures come from the Liberty of the CI run listed under Build times, at s
 
 The falling output is the slow edge. B rises from V through MP2, and MN3 then pulls OUT down against MP3 until OUT turns MP1 on and V reaches VDD. The pin capacitance of A on a falling edge holds the charge of OUT, which the pass transistor returns to the input net. It does not depend on the load on Y.
 
-signoff does not simulate the study again, so tests/test_crosscheck.py runs the study's winner on its schematic with a straight ramp on A at slew index 2 and a load at load index 2, and compares its delays with the Liberty. It fails beyond 20% or when the falling delay is not the longer one. Run on the working tree that became the CI run's commit, the schematic gave 0.853 ns rising and 1.905 ns falling at tt (Liberty 0.878 ns and 2.147 ns) and 1.661 ns and 4.395 ns at ss (Liberty 1.728 ns and 5.175 ns). The schematic has none of the cell's 11.6 fF of extracted wiring, which slows the fall most, because MP2 must charge it from V.
+signoff does not simulate the study again, so tests/test_crosscheck.py runs the study's winner on its schematic with a straight ramp on A at slew index 2 and a load at load index 2, and compares its delays with the Liberty. It fails beyond 20% or when the falling delay is not the longer one. Run on the working tree that became commit 5c2c324, the schematic gave 0.853 ns rising and 1.905 ns falling at tt (Liberty 0.878 ns and 2.147 ns) and 1.661 ns and 4.395 ns at ss (Liberty 1.728 ns and 5.175 ns). The schematic has none of the cell's 11.6 fF of extracted wiring, which slows the fall most, because MP2 must charge it from V.
 
 ### Beside the kit's shifter
 
@@ -171,7 +171,7 @@ The library figures of a corner (min_capacitance, the fastest edge and the slew 
 
 The Verilog models use one Liberty entry for every delay: corner tt, slew index 2 and load index 0 (the middle input slew into the least load). Each specify path names its entry in a comment. With `USE_POWER_PINS` defined, each model also has VDD and VSS ports.
 
-These figures of mvh_inv_x1 come from the characterisation in the CI run listed under Build times. The delays are the table entries at slew index 2 and load index 2.
+These figures of mvh_inv_x1 come from the characterisation in the CI runs listed under Build times. The delays are the table entries at slew index 2 and load index 2.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -223,7 +223,7 @@ The static row's figures are in the table under Figures. Each state of the figur
 
 ### Figures
 
-These figures come from the `signoff run` of the CI run listed under Build times.
+These figures come from the `signoff run` of both CI runs listed under Build times, which gave the same figures.
 
 | Row | tt | ss | Limit |
 |---|---|---|---|
@@ -238,7 +238,7 @@ The falling edge of A sets the input kick. B rises, MN3 turns on, and OUT return
 
 ### Cross-checks
 
-signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The overshoot row comes from a run of its test with `pytest -s` in the clean clone of ffe9328, and the other rows from runs of their tests with `pytest -s` on the working tree that became the CI run's commit.
+signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The overshoot row comes from a run of its test with `pytest -s` in the clean clone of ffe9328, and the other rows from runs of their tests with `pytest -s` on the working tree that became commit 5c2c324.
 
 | Figure | Bench | Second method | Test, and what fails it |
 |---|---|---|---|
@@ -340,23 +340,23 @@ tests/test_crosscheck.py adds the extracted capacitance of the net stored_0 and 
 
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from a run of `bash .ci/run` on a clean clone with an empty HOME, limited to two cores of the 8-core development machine with `taskset -c 0,1` on commit 5c2c324, while the sizing study ran on the other six. It ended with `SIGNOFF OPEN` and exit code 0. `signoff run` includes the four benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`) and the comparison with sg13g2_LevelUp are not part of CI.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones with an empty HOME. One was limited to two cores of the 8-core development machine with `taskset -c 0,1` on commit 5c2c324, while the sizing study ran on the other six, and one ran on all eight cores on commit 952168b, which differs from 5c2c324 only in documents. Both ended with `SIGNOFF OPEN` and exit code 0, with the same figures. `signoff run` includes the four benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`) and the comparison with sg13g2_LevelUp are not part of CI.
 
-| Stage | 2 cores (s) |
-|---|---|
-| gds | 1.4 |
-| lef | 1.6 |
-| extract | 6.9 |
-| char | 104 |
-| lib | 1.3 |
-| verilog | 1.8 |
-| block | 5.6 |
-| test | 189.6 |
-| kept | 0.2 |
-| limits | 1.6 |
-| precheck | 193.9 |
-| signoff | 132.4 |
-| whole .ci/run | 643 |
+| Stage | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| gds | 1.9 | 1.4 |
+| lef | 1.1 | 1.6 |
+| extract | 5.4 | 6.9 |
+| char | 67.6 | 104 |
+| lib | 1.3 | 1.3 |
+| verilog | 1.6 | 1.8 |
+| block | 6.2 | 5.6 |
+| test | 150.8 | 189.6 |
+| kept | 0.2 | 0.2 |
+| limits | 1.4 | 1.6 |
+| precheck | 52.8 | 193.9 |
+| signoff | 33.1 | 132.4 |
+| whole .ci/run | 326 | 643 |
 
 Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cores in the clean clone of 5c2c324, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time. The static bench runs one operating point.
 
@@ -367,7 +367,7 @@ Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cor
 | input_kick | 3.0 | 2.9 |
 | static | 1.4 | 1.2 |
 
-The test stage grew from 65.6 s in the 2-core run on ffe9328 to 189.6 s, because the tests of the sizing study and of the comparison with sg13g2_LevelUp each run their decks once, and the characteriser's tests now start every edge from the DC state. pytest runs one test at a time, so the test stage takes about as long on eight cores.
+The test stage grew from 65.6 s in the 2-core run on ffe9328 to 189.6 s, because the tests of the sizing study and of the comparison with sg13g2_LevelUp each run their decks once, and the characteriser's tests now start every edge from the DC state. pytest runs one test at a time, so the test stage takes 150.8 s on eight cores.
 
 The two-drop mvh_lsefls_x1 settles for 30 ns after each edge, so the char stage took 104.0 s on two cores, against 47.8 s with the one-drop cell. Its max_capacitance search at ss alone took 35.0 s.
 
