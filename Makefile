@@ -27,7 +27,7 @@ BLOCK_SOURCES := block/$(BLOCK).v block/$(BLOCK).sdc $(wildcard block/platform/*
 OPENROAD ?= openroad
 THREADS ?= $(shell nproc)
 
-.PHONY: all gds lef extract cell char lib verilog views benches block block-check precheck study test signoff check layers clean
+.PHONY: all gds lef extract cell char lib verilog views benches block block-check precheck study dice-sanity dice-area test signoff check layers clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -155,6 +155,14 @@ $(BLOCK_DIR)/%.odb: block/flow/%.tcl $(BLOCK_SOURCES) $(CELLS:%=build/lef/%.lef)
 # Run the EF-LS sizing study on the schematic and rewrite its report
 study:
 	@$(STAGE) study $(PYTHON) -m hardlib.study.sizing_efls --out build/study/efls --report doc/study_efls.md
+
+# Check the DICE flip-flop's schematic and strike it at tt and ss, and rewrite its report
+dice-sanity:
+	@$(STAGE) dice-sanity $(PYTHON) -m hardlib.study.dice_sanity --out build/study/dice --report doc/dice_sanity.md
+
+# Estimate the DICE flip-flop's area from its schematic, and rewrite its report
+dice-area:
+	$(PYTHON) -m hardlib.study.dice_area --cell mvh_dfrbp_dice_x1 --report doc/dice_area.md
 
 # Regenerate the layer table from the kit
 layers:

@@ -10,7 +10,7 @@ Findings of the first review
 
 Findings R1 to R9 come from "Design review of the architecture", and each
 fix is written into the plan ("multivolt-hardlib architecture"). The project
-is at step 4 of the plan's Order of work. Step 1 took the row template, the
+is at step 5 of the plan's Order of work. Step 1 took the row template, the
 PCells, mvh_inv_x1 and mvh_tap through these checks of ``signoff run``:
 ``drc``, ``lvs``, ``pex``, ``lef``, ``abutment``, ``original`` and ``lock``.
 Step 2 added the cell-edge margins, the characteriser, Liberty at tt and ss
@@ -21,10 +21,11 @@ shifter mvh_lsefls_x1 with its sizing study, its level-shifter Liberty, its
 place in the block and the planted fault efls_diode_removed, which the
 ``faults`` check catches. Its second part adds the stress, VDDL-sweep and
 input-kick benches behind the rows rated_hv, convert_margin_efls and
-input_kick_efls, which ``spec`` judges at tt and ss. The redraw of the EF-LS
-with two diode drops and the static bench are still to come. The last
-column gives the test or run that
-covers each finding, or the step of the Order of work that builds it and the
+input_kick_efls, which ``spec`` judges at tt and ss. Its third part redraws
+the EF-LS with two diode drops and adds the static bench behind static_efls.
+Step 5 starts with the DICE flip-flop mvh_dfrbp_dice_x1 as a schematic, with
+its single-point rule, its generated sensitive pairs and a strike run on the
+schematic. The last column gives the test or run that covers each finding, or the step of the Order of work that builds it and the
 pending rows that stay open until then.
 
 .. list-table::
@@ -76,9 +77,16 @@ pending rows that stay open until then.
        least over all of them. Reset and clock each get two drivers placed
        apart, one for each node pair, and their outputs join the sensitive
        pairs of the spacing measurement.
-     - The upset_dfrbp and upset_dlhq rows. Step 5 builds the upset bench,
-       and ``hardlib:spec:qcrit_dfrbp``, ``hardlib:spec:qcrit_dlhq`` and
-       ``plan:bench:upset`` stay pending until they run.
+     - The flip-flop's schematic gives clock and reset a driver a for x1
+       and a driver b for x3 of each latch. ``tests/test_qa_dice.py`` runs
+       the single-point rule of ``hardlib/qa/dice.py`` on it and fails a
+       copy whose slave reset devices share one driver. The schematic
+       strike run (doc/dice_sanity.md) struck every driver output and
+       storage node with 200 fC at tt and ss, and none flipped the cell.
+       The upset_dfrbp and upset_dlhq rows judge it on the extracted cells.
+       Step 5 builds the upset bench, and ``hardlib:spec:qcrit_dfrbp``,
+       ``hardlib:spec:qcrit_dlhq`` and ``plan:bench:upset`` stay pending
+       until they run.
    * - R4
      - high
      - The first plan missed the 60 minute CI budget by a factor of 4 to 8.
@@ -210,8 +218,13 @@ is built and the case is run.
      - The spacing measurement also takes the PMOS drain of each node with
        the NMOS drain of its successor (X4 wraps to X1) in both spacing
        rows. This is applied before the flip-flop is placed.
-     - The spacing measurement in the spacing_dfrbp and spacing_dlhq rows.
-       Step 5 builds it, and ``review:S1`` stays pending until then.
+     - ``hardlib/qa/dice.py`` generates these pairs from the schematic in
+       both latches, eight in the flip-flop, and ``tests/test_qa_dice.py``
+       holds each one in a hand-written latch. The area estimate
+       (doc/dice_area.md) keeps them at least 2.71 um apart across the
+       bands. The spacing measurement judges them on the layout in the
+       spacing_dfrbp and spacing_dlhq rows. Step 5 builds it, and
+       ``review:S1`` stays pending until then.
    * - S2
      - medium
      - The upset bench does not set D. A strike on an internal clock net
@@ -220,8 +233,11 @@ is built and the case is run.
      - After each state is stored, D is set to the opposite value before
        the strike, and the master is left to settle with CLK low. The latch
        is treated the same way with GATE low.
-     - The upset_dfrbp and upset_dlhq rows. Step 5 builds the upset bench,
-       and ``review:S2`` stays pending until then.
+     - The schematic strike run sets D to the opposite value before each
+       strike and fails a case whose master has not followed D by the
+       strike with CLK low. The upset_dfrbp and upset_dlhq rows must do the
+       same. Step 5 builds the upset bench, and ``review:S2`` stays pending
+       until then.
    * - S3
      - medium
      - With one clock or reset driver for each node pair, a single strike
@@ -230,8 +246,13 @@ is built and the case is run.
      - The two nodes of a same-value pair (X1 and X3, or X2 and X4) get
        separate clock and reset drivers, so no single driver can write or
        reset both.
-     - The upset bench on the clock and reset nets. Step 5 builds it, and
-       ``review:S3`` stays pending until then.
+     - The schematic rule test, ``tests/test_qa_dice.py``, fails any net
+       with a drain in the cell that reaches the write, set or reset
+       devices of two storage nodes of one latch, on hand-written latches
+       and on the flip-flop. The schematic strike run struck each clock
+       and reset driver output alone without a flip. The upset bench on
+       every internal net of the extracted cell is still to come. Step 5
+       builds it, and ``review:S3`` stays pending until then.
    * - S4
      - medium
      - min_capacitance has no lower bound tied to real use, and the block
@@ -254,7 +275,7 @@ Cases of the third review
 A third review came when the block moved ahead of the EF-LS shifter and the
 flip-flop. It read the requirements and the changed plan and ran short
 ngspice checks on a schematic DICE latch. Its cases T1 to T3 are written into
-the plan, and none of their covering tests is built yet.
+the plan. T2's covering tests are built, and T1 and T3 are covered in part.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +295,13 @@ the plan, and none of their covering tests is built yet.
      - Every net that writes, sets or resets a storage node inherits that
        node's pairs. The pair list is generated from the schematic and
        feeds both the spacing measurement and the pair charge.
-     - The spacing rows on the generated list and the pair-charge bench,
-       with a test that keeps driver a with X3. Step 5 builds them, and
-       ``review:T1`` stays pending until then.
+     - ``hardlib/qa/dice.py`` generates the pair list, and
+       ``tests/test_qa_dice.py`` keeps driver a with x3 in it, for a
+       hand-written latch and for the flip-flop. In the schematic strike
+       run, clk_a or clk_a_n struck with x3 at 200 fC each flipped the cell
+       in all 16 cases, while neither net alone flipped it. The spacing
+       rows on the list and the pair-charge bench are still to come. Step 5
+       builds them, and ``review:T1`` stays pending until then.
    * - T2
      - medium
      - A one-site gap in a row leaves ThickGateOx 0.15 um and NWell 0.07 um
@@ -438,6 +463,25 @@ The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch)
 removes MN1A from the schematic and the assembler of a copy. The diode chain
 is then open, V is fed only through MP1, and the logic check fails at tt, as
 U5 describes.
+
+DICE flip-flop
+--------------
+
+The flip-flop exists as a schematic of 56 devices, with data and reset on x1
+and x3 of each latch. A node written through one transmission gate must
+overcome its own pull-down or pull-up. With 0.5/0.45 um pull-downs, a first
+transient of the schematic, which the project does not keep, did not write a
+1 at tt, so the pull-downs are 0.3/0.9 um against 0.5/0.45 um pull-ups. The schematic strike run then
+wrote and held both values at tt and ss.
+
+Input pins are outside the single-point rule, because a strike on the
+driver of CLK or RESET_B lies in the block and not in the cell. Each clock
+and reset device inside the cell hangs on an internal driver of its own node.
+
+The area estimate places the 56 devices in nine columns along the row and
+gives 71 sites, 3.26 times sg13g2_dfrbp_1, against the project's target of
+2.5 times. No pair needs a gap of its own, so the width follows from the
+device count. The drawn cell settles the figure in the next part of step 5.
 
 Adding a finding
 ----------------

@@ -1,0 +1,31 @@
+* DICE latch written through clocked inverters
+* Hand-written test case: each written node has a clocked inverter whose clock devices sit behind its data
+* devices, on the series nets p1, n1, p3 and n3. Driver a serves l_x1 and driver b l_x3.
+.subckt dice_latch_clocked_inverters D G Q VDD VSS
+XPA1 g_a_n G VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XNA1 g_a_n G VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XPA2 g_a g_a_n VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XNA2 g_a g_a_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XPB1 g_b_n G VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XNB1 g_b_n G VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XPB2 g_b g_b_n VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XNB2 g_b g_b_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XP1 l_x1 l_x4 VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XN1 l_x1 l_x2 VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1
+XP2 l_x2 l_x1 VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XN2 l_x2 l_x3 VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1
+XP3 l_x3 l_x2 VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XN3 l_x3 l_x4 VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1
+XP4 l_x4 l_x3 VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XN4 l_x4 l_x1 VSS VSS sg13_hv_nmos w=0.3u l=0.9u ng=1
+XPD1 l_x1 D p1 VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XPC1 p1 g_a_n VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XND1 l_x1 D n1 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XNC1 n1 g_a VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XPD3 l_x3 D p3 VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XPC3 p3 g_b_n VDD VDD sg13_hv_pmos w=1.0u l=0.45u ng=1
+XND3 l_x3 D n3 VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XNC3 n3 g_b VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XPQ Q l_x1 VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1
+XNQ Q l_x1 VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+.ends

@@ -72,6 +72,67 @@ The kit's cell is about twice as fast. It takes 7% more area, and the energy per
 
 The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) removes MN1A from a copy of the schematic and the assembler, which opens the diode chain. Its build, `make cell CELL=mvh_lsefls_x1`, redraws and extracts that cell alone, and `signoff run` expects its logic check to fail at tt. At tt the copy powers up with V low and Y high while A is low. At ss its operating point finds the working state, and MCV holds V up through each logic step, so the ss check does not catch it.
 
+## DICE flip-flop
+
+mvh_dfrbp_dice_x1 is a rising-edge D flip-flop with an active-low reset, with the pins of the kit's sg13g2_dfrbp_1. It holds its state in two Dual Interlocked Storage Cells, a master and a slave, so a strike on one storage node is restored by the other three. It exists as a schematic, cells/mvh_dfrbp_dice_x1.spice, of 56 sg13_hv devices. It is not drawn yet, so it has no layout, Liberty or Verilog view and is not in the block.
+
+| Pin | Direction | Function |
+|---|---|---|
+| D | input | data, taken at the rising edge of CLK |
+| CLK | input | clock |
+| RESET_B | input | asynchronous reset, active low, forces Q to 0 |
+| Q | output | stored value |
+| Q_N | output | inverse of Q |
+| VDD, VSS | supply | 3.3 V and ground |
+
+### Design
+
+Each latch has four storage nodes, x1 to x4 (m_x1 to m_x4 in the master and s_x1 to s_x4 in the slave). Node x(i) has a PMOS pull-up gated by x(i-1) and an NMOS pull-down gated by x(i+1), with x4 wrapping to x1, so x1 and x3 hold one value and x2 and x4 the other. The pull-downs are 0.3/0.9 um and the pull-ups 0.5/0.45 um, so that a 1.0/0.45 um transmission gate can write each node at ss.
+
+| Group | Devices | Nets |
+|---|---|---|
+| Data gate | NAND of D and RESET_B | d_n, which is 1 while RESET_B is low |
+| Master | storage nodes, a transmission gate from d_n into m_x1 and m_x3, open while CLK is low, and a PMOS that sets m_x1 and m_x3 to 1 in reset | m_x1 to m_x4 |
+| Slave inputs | an inverter from m_x1 and one from m_x3 | s_d1, s_d3 |
+| Slave | storage nodes, a transmission gate from s_d1 into s_x1 and from s_d3 into s_x3, open while CLK is high, and an NMOS that clears s_x1 and s_x3 in reset | s_x1 to s_x4 |
+| Clock drivers | driver a (two inverters) for the gates on x1 of both latches, driver b for those on x3 | clk_a_n, clk_a, clk_b_n, clk_b |
+| Reset drivers | driver a (two inverters) for the reset devices on x1 of both latches, driver b for those on x3 | rst_a, rst_a_n, rst_b, rst_b_n |
+| Outputs | an inverter from s_x2 onto Q and one from s_x3 onto Q_N | Q, Q_N |
+
+Data and reset act on x1 and x3 of each latch, and the other two nodes follow through the interlock. The slave's inputs are buffered from the master, so no transmission gate joins a master node to a slave node. The NAND keeps d_n at the reset value, so the master's transmission gates never fight its reset devices.
+
+### Single-point rule and sensitive pairs
+
+A strike on a net that drives the write or reset devices of two storage nodes of one latch disturbs both nodes at once, and the other two cannot restore them. No net with a drain in the cell may therefore reach the gates of the write, set or reset devices of more than one storage node of any one latch. One driver may serve the same node of the master and of the slave. Input pins are outside the rule, because they have no drain in the cell.
+
+hardlib/qa/dice.py reads the schematic and finds each latch by its node names (PREFIX_x1 to PREFIX_x4). It fails when a latch lacks a node or a pull-up or pull-down of the interlock, or when the schematic holds a line it cannot read. A node's write, set and reset devices are those with a channel on the node, other than its pull-up and pull-down, and those in series behind them. A net reaches a node when it gates one of those devices or drives a net that does, so every stage of a driver reaches its node. A storage node of another latch that a write path joins directly also writes the node.
+
+The sensitive pairs are generated from the same reading. A pair is two sets of drains that one particle track must not reach together.
+
+| Kind | Pairs | Count in mvh_dfrbp_dice_x1 |
+|---|---|---|
+| Same value | x1 with x3 and x2 with x4, every drain of each | 4 |
+| Successor | the PMOS drains of x(i) with the NMOS drains of x(i+1) | 8 |
+| Writer | each net that reaches a node, with every drain that pairs with the node and with the nets that reach those nodes | 58 |
+
+You print the rule's verdict, the writer nets and all 70 pairs with `$PYTHON -m hardlib.qa.dice mvh_dfrbp_dice_x1`, which exits 1 when the rule is broken. tests/test_qa_dice.py runs the rule on the cell and on hand-written latches in tests/cases, one of which shares a clock driver between x1 and x3 and must fail.
+
+### Strike run on the schematic
+
+hardlib/study/dice_sanity.py checks the schematic at tt and ss before it is drawn, and doc/dice_sanity.md is its report with the run that made it. You run it with `make dice-sanity`, which takes about 2.5 minutes on eight cores and is not part of `make check`. It writes 0 and 1, resets while CLK runs and holds with CLK stopped high and low. It then strikes each storage node and each clock and reset driver output alone with 200 fC, in both stored states and both CLK phases, after D has been set to the opposite value (finding S2 of the design review). Finally it strikes clock driver a together with x3 of the latch that the driver opens, which must flip the cell (finding T1). The results below come from the run that the report names.
+
+| Result | tt | ss |
+|---|---|---|
+| Function checks | 6 of 6 pass | 6 of 6 pass |
+| Single-net strikes at 200 fC that flip the cell | 0 of 64 | 0 of 64 |
+| Driver a with x3 at 200 fC each that flip the cell | 8 of 8 | 8 of 8 |
+
+The schematic gives its devices no junction areas, so a struck node swings far past the rails, where an extracted netlist has drain junctions that clamp it. The strike run is a sanity check of the circuit, not the upset bench, which judges the qcrit_dfrbp row on the extracted cell.
+
+### Area estimate
+
+hardlib/study/dice_area.py places the schematic's devices in columns along the 5.04 um row, with every sensitive pair at least the specification's 2.0 um apart, and doc/dice_area.md is its report. You run it with `make dice-area`. The run that the report names estimates 71 sites (34.08 um), or 171.76 um2, which is 3.26 times the 52.62 um2 of sg13g2_dfrbp_1 and over the project's target of 2.5 times. No pair needs a gap beyond what the devices take, so the width comes from the 56 devices and not from the spacing.
+
 ## Row
 
 The row template is tech/template.toml, and every PCell and assembler reads it. The rule values that the PCells use are in tech/rules.toml, each under its rule name and section of the *SG13G2 Layout Rules*. tech/layers.toml is generated from the kit's own layer map by `make layers`.
@@ -403,12 +464,12 @@ signoff/pending lists every figure that is not met yet and every cell, bench, st
 | hardlib/layout/ | PCells and cell assemblers |
 | hardlib/char/ | bench writer, ngspice run pool, measurements and characterisation phases |
 | hardlib/views/ | LEF, Liberty and Verilog writers, with the jinja2 templates in templates/ |
-| hardlib/qa/ | the specification's benches, their signoff environment and a SPICE netlist reader |
-| hardlib/study/ | the EF-LS sizing study and the comparison with the kit's sg13g2_LevelUp |
+| hardlib/qa/ | the specification's benches, their signoff environment, a SPICE netlist reader, and the DICE single-point rule and pair list |
+| hardlib/study/ | the EF-LS sizing study, the comparison with the kit's sg13g2_LevelUp, and the DICE flip-flop's strike run and area estimate |
 | hardlib/logic.py | reader of Liberty functions, shared by the characteriser and the view writers |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty files and Verilog models |
 | signoff/ | sign-off configuration, the locked specification, the pending list |
 | hardlib/block/ | row placement, netlist-kept check, load and slew check, precheck driver |
 | block/ | housekeeping netlist, SDC, rows file, flow scripts in flow/ and the platform in platform/ |
 | tests/ | pytest tests, and their inputs in tests/cases/ |
-| doc/ | review table, precheck report, the study's report and the comparison with sg13g2_LevelUp |
+| doc/ | review table, precheck report, the study's report, the comparison with sg13g2_LevelUp, and the DICE flip-flop's strike run and area estimate |
