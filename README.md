@@ -119,7 +119,7 @@ You print the rule's verdict, the writer nets and all 70 pairs with `$PYTHON -m 
 
 ### Strike run on the schematic
 
-hardlib/study/dice_sanity.py checks the schematic at tt and ss before it is drawn, and doc/dice_sanity.md is its report with the run that made it. You run it with `make dice-sanity`, which takes about 2.5 minutes on eight cores and is not part of `make check`. It writes 0 and 1, resets while CLK runs and holds with CLK stopped high and low. It then strikes each storage node and each clock and reset driver output alone with 200 fC, in both stored states and both CLK phases, after D has been set to the opposite value (finding S2 of the design review). Finally it strikes clock driver a together with x3 of the latch that the driver opens, which must flip the cell (finding T1). The results below come from the run that the report names.
+hardlib/study/dice_sanity.py checks the schematic at tt and ss before it is drawn, and doc/dice_sanity.md is its report with the run that made it. You run it with `make dice-sanity`, which takes about 2 minutes on eight cores and is not part of `make check`. It writes 0 and 1, resets while CLK runs and holds with CLK stopped high and low. It then strikes each storage node and each clock and reset driver output alone with 200 fC, in both stored states and both CLK phases, after D has been set to the opposite value (finding S2 of the design review). Finally it strikes clock driver a together with x3 of the latch that the driver opens, which must flip the cell (finding T1). The results below come from the run that the report names.
 
 | Result | tt | ss |
 |---|---|---|
