@@ -98,11 +98,12 @@ pending rows that stay open until then.
        tt only, and each fault has a narrow build target.
      - The stage times printed by CI, which replace the 2-core estimates in
        the budget table. Every Make stage prints its wall time, and the
-       README's Build times section holds the 2-core and 8-core times of the
-       stages built in step 2, with a projection of characterisation for
-       the thirteen cells of the plan. The block, benches and faults are
-       not measured yet, so ``plan:ci:budget`` stays pending and every step
-       adds to it.
+       README's Build times section holds the 2-core and 6-core times of
+       every stage built so far, with the block, the precheck, the four
+       benches and the one fault, and a projection of characterisation for
+       the thirteen cells of the plan. The DICE cells and the upset,
+       spacing and pair-charge benches are not measured yet, so
+       ``plan:ci:budget`` stays pending and every step adds to it.
    * - R5
      - high
      - The stock ORFS flow buffers every input port with mvh_buf_x2, and a

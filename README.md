@@ -401,23 +401,23 @@ tests/test_crosscheck.py adds the extracted capacitance of the net stored_0 and 
 
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones with an empty HOME. One was limited to two cores of the 8-core development machine with `taskset -c 0,1` on commit 5c2c324, while the sizing study ran on the other six, and one ran on all eight cores on commit 952168b, which differs from 5c2c324 only in documents. Both ended with `SIGNOFF OPEN` and exit code 0, with the same figures. `signoff run` includes the four benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`) and the comparison with sg13g2_LevelUp are not part of CI.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit 73ddd70 with an empty HOME, side by side on the 8-core development machine. One was limited to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both ended with `SIGNOFF OPEN`, every stage exited 0, and both gave the same figures with 1020 tests passed. `signoff run` includes the four benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`), the comparison with sg13g2_LevelUp and the DICE flip-flop's strike run and area estimate are not part of CI.
 
-| Stage | 8 cores (s) | 2 cores (s) |
+| Stage | 6 cores (s) | 2 cores (s) |
 |---|---|---|
-| gds | 1.9 | 1.4 |
-| lef | 1.1 | 1.6 |
-| extract | 5.4 | 6.9 |
-| char | 67.6 | 104 |
-| lib | 1.3 | 1.3 |
-| verilog | 1.6 | 1.8 |
-| block | 6.2 | 5.6 |
-| test | 150.8 | 189.6 |
-| kept | 0.2 | 0.2 |
-| limits | 1.4 | 1.6 |
-| precheck | 52.8 | 193.9 |
-| signoff | 33.1 | 132.4 |
-| whole .ci/run | 326 | 643 |
+| gds | 1.4 | 0.9 |
+| lef | 1.4 | 1.4 |
+| extract | 4.8 | 4.9 |
+| char | 64.1 | 80.6 |
+| lib | 1.0 | 0.9 |
+| verilog | 1.7 | 1.4 |
+| block | 4.5 | 3.7 |
+| test | 149.7 | 156.7 |
+| kept | 0.2 | 0.1 |
+| limits | 1.5 | 1.6 |
+| precheck | 58.3 | 134.6 |
+| signoff | 44.6 | 77.1 |
+| whole .ci/run | 335 | 466 |
 
 Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cores in the clean clone of 5c2c324, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time. The static bench runs one operating point.
 
@@ -428,11 +428,11 @@ Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cor
 | input_kick | 3.0 | 2.9 |
 | static | 1.4 | 1.2 |
 
-The test stage grew from 65.6 s in the 2-core run on ffe9328 to 189.6 s, because the tests of the sizing study and of the comparison with sg13g2_LevelUp each run their decks once, and the characteriser's tests now start every edge from the DC state. pytest runs one test at a time, so the test stage takes 150.8 s on eight cores.
+The test stage grew from 65.6 s in the 2-core run on ffe9328 to 156.7 s, because the tests of the sizing study, of the comparison with sg13g2_LevelUp and of the DICE strike run each run their decks once, and the characteriser's tests start every edge from the DC state. pytest runs one test at a time, so the test stage takes about as long on six cores.
 
-The two-drop mvh_lsefls_x1 settles for 30 ns after each edge, so the char stage took 104.0 s on two cores, against 47.8 s with the one-drop cell. Its max_capacitance search at ss alone took 35.0 s.
+The two-drop mvh_lsefls_x1 settles for 30 ns after each edge, so the char stage took 80.6 s on two cores, against 47.8 s with the one-drop cell in the 2-core run on ffe9328.
 
-The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, 193.9 s on two cores, and the block's place and route takes about 6 s.
+The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, 134.6 s on two cores, and the block's place and route takes about 4 s.
 
 In the two runs on commit df8cc0d, characterisation of the two cells took about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in those runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
 
