@@ -341,9 +341,9 @@ def test_short_waves_fail(tmp_path):
 
 def test_nets_come_from_the_schematic(cell):
     analysis = cell.analysis
-    print(f"checking the struck nets of {cell.name}: {sanity.storage_nodes(analysis)} and "
+    print(f"checking the struck nets of {cell.name}: {analysis.storage_nodes()} and "
           f"{sanity.driver_nets(analysis)}")
-    assert sanity.storage_nodes(analysis) == tuple(f"{latch}_x{index}" for latch in "ms" for index in range(1, 5))
+    assert analysis.storage_nodes() == tuple(f"{latch}_x{index}" for latch in "ms" for index in range(1, 5))
     assert set(sanity.driver_nets(analysis)) == {f"{kind}_{side}{suffix}" for kind in ("clk", "rst")
                                                  for side in "ab" for suffix in ("", "_n")}
 

@@ -14,6 +14,7 @@ from hardlib import tech
 from hardlib.char import CharError, measure, phases, spice
 from hardlib.char import settings as config
 from hardlib.qa import dice
+from hardlib.study.sizing_efls import table
 
 GENERATOR = "hardlib/study/dice_sanity.py"
 PREFIX = "dice"
@@ -304,13 +305,9 @@ def read_cell(name, schematic=None):
     return Cell(name, path, ports, dice.read(path, name))
 
 
-def storage_nodes(analysis):
-    return tuple(node for latch in analysis.latches for node in latch.nodes)
-
-
 def driver_nets(analysis):
     """Writer nets that are no storage node: the clock and reset driver outputs."""
-    nodes = storage_nodes(analysis)
+    nodes = analysis.storage_nodes()
     return tuple(sorted(net for net in analysis.writers if net not in nodes))
 
 
@@ -419,7 +416,7 @@ def check_run(cell, corner, check, folder, step_limit):
 
 def case_run(cell, corner, case, folder, step_limit, strikes=()):
     """One case, unstruck or struck; every storage node and driver net is written out."""
-    nets = ["Q", "Q_N", *storage_nodes(cell.analysis), *driver_nets(cell.analysis)]
+    nets = ["Q", "Q_N", *cell.analysis.storage_nodes(), *driver_nets(cell.analysis)]
     what = " + ".join(strike.net for strike in strikes) or "unstruck"
     return transient(f"{corner.name} {what} {case.label}", folder, corner, circuit(cell, corner, case.sources, strikes),
                      STRIKE + WAIT + TAIL, [vector(net) for net in nets], step_limit)
@@ -509,7 +506,7 @@ def check_master(waves, analysis, vdd, deck):
 def read_reference(cell, case, run, vdd):
     """The unstruck run: the sense of each net just before the strike, and the held state read after the wait."""
     waves = lowered(read_results(run))
-    nets = [*storage_nodes(cell.analysis), *driver_nets(cell.analysis)]
+    nets = [*cell.analysis.storage_nodes(), *driver_nets(cell.analysis)]
     senses = {net: sense_of(net, volts, vdd) for net, volts in volts_at(waves, nets, STRIKE).items()}
     if case.phase == "low":
         check_master(waves, cell.analysis, vdd, run.deck)
@@ -565,9 +562,9 @@ def sanity(out, cell_name=CELL, corner_names=CORNERS, workers=None):
     corners = [config.pick_corner(config.load_corners(), name) for name in corner_names]
     cell = read_cell(cell_name)
     analysis = cell.analysis
-    singles = [*storage_nodes(analysis), *driver_nets(analysis)]
+    singles = [*analysis.storage_nodes(), *driver_nets(analysis)]
     pairs = pair_strikes(analysis)
-    say(f"{cell.name}: {len(storage_nodes(analysis))} storage nodes, driver nets {' '.join(driver_nets(analysis))}, "
+    say(f"{cell.name}: {len(analysis.storage_nodes())} storage nodes, driver nets {' '.join(driver_nets(analysis))}, "
         f"driver a {' '.join(driver_a(analysis))}")
 
     # Run the function checks and the unstruck cases
@@ -643,11 +640,6 @@ def sanity(out, cell_name=CELL, corner_names=CORNERS, workers=None):
 
 
 # Report
-
-def table(head, rows):
-    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows]
-
 
 def ns(value):
     return f"{value / NS:g}"
