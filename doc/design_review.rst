@@ -406,11 +406,16 @@ ideal 30 ps ramp on A and every edge started from its DC state.
        two-drop cell lacks.
      - The patch is regenerated with the redraw and opens the diode chain.
      - The patch removes MN1A from the schematic and the assembler, which
-       leaves V1 open. The faults check catches it at tt, not at ss as the
-       fix planned. At tt the operating point with A low settles with V low
-       and Y high. At ss it finds the working state, and MCV holds V up
-       through each 12 ns logic step. The fault entry names the logic check
-       at tt.
+       leaves V1 open. Two fault entries plant it, and the faults check
+       catches both. At tt the operating point with A low settles with V low
+       and Y high, so the logic check fails, and the VDDL sweep finds no
+       working VDDL and prints ``efls_min_vddl_v = failed``. At ss the
+       operating point finds the working state and MCV holds V up through
+       each 12 ns logic step, so logic passes there, but the sweep gives
+       1.03242 V against the 0.97 V of convert_margin_efls. The second entry
+       names that row. These figures come from ``signoff run --only
+       faults,spec`` on a copy of the working tree that became this change's
+       commit.
 
 Cell edges
 ----------
@@ -440,8 +445,9 @@ rule or the design.
   ``signoff routed``. The final step therefore writes the DEF, the netlist
   and the database before it extracts the parasitics.
 * The kit's filler.py fills only inside a seal ring. The precheck places the
-  merged block in the kit's seal ring (sealring.py) before it fills. The
-  ring's hole is 35% of a tile this small, so the global density rules
+  merged block in the kit's seal ring (sealring.py) of 205.44 um before it
+  fills. The ring's hole, 132.6 um on a side on Metal1, is 42% of that
+  tile, so the global density rules
   (AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c) cannot pass. Each stands in
   ``signoff/pending`` with its figure, and doc/precheck.md gives the run.
 
@@ -462,8 +468,8 @@ design.
 
 The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch)
 removes MN1A from the schematic and the assembler of a copy. The diode chain
-is then open, V is fed only through MP1, and the logic check fails at tt, as
-U5 describes.
+is then open and V is fed only through MP1. The logic check fails at tt, and
+the convert_margin_efls row fails at both corners, as U5 describes.
 
 DICE flip-flop
 --------------

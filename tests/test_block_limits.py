@@ -1,5 +1,6 @@
 """Tests of the load and slew limit check."""
 
+import os
 import re
 import subprocess
 import sys
@@ -309,6 +310,31 @@ def test_open_output_is_under_min_capacitance(expected):
     reported = limits.parse_report(report(["open u_first Y output", PIN_LINES[1]]), "case")
     found = limits.compare(pins, reported, library, "case")
     assert [(pin, name, value) for pin, _, value, name, _ in found] == [("u_first/Y", "min_capacitance", 0.0)]
+
+
+@pytest.mark.parametrize("load, violated", [(0.01e-12, False), (0.0099e-12, True)])
+def test_load_at_min_capacitance(load, violated):
+    print(f"checking a load of {load} F against a min_capacitance of 0.01e-12 F {'fails' if violated else 'passes'}")
+    expected = {("u1", "Y"): ("mvh_inv_x1", "output", {"min_capacitance": 0.01e-12, "max_capacitance": 0.1e-12})}
+    found = limits.compare(expected, {("u1", "Y"): ("output", [load, 0.0, 0.0])}, None, "case")
+    assert found == ([("u1/Y", "load", load / 1e-12, "min_capacitance", 0.01)] if violated else [])
+
+
+# OpenSTA run
+
+@pytest.mark.parametrize("output, detail", [
+    ("Warning: a line\nlimits error: no cell mvh_buf_x1 in the Liberty\nlater line", "limits error: no cell mvh_buf_x1"),
+    ("Warning: a line\nlast line", "last line"),
+    ("", "no output"),
+], ids=["error line", "no error line", "no output"])
+def test_failing_sta_names_its_line(tmp_path, monkeypatch, output, detail):
+    print(f"checking an OpenSTA run that exits 1 is reported with '{detail}'")
+    sta = tmp_path / "sta"
+    sta.write_text(f"#!/bin/sh\nprintf '%s' '{output}'\nexit 1\n")
+    sta.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(LimitsError, match=rf"case: OpenSTA exited with code 1 \({re.escape(detail)}"):
+        limits.run_sta(tmp_path / "limits.tcl", "case")
 
 
 # Command line

@@ -59,6 +59,13 @@ def test_identical_def():
     assert len(design.pins) == 8
 
 
+def test_nets_without_a_clause():
+    print("checking that nets with no + clause after their connections read as the same pins as identical.def")
+    design = read_def(CASES / "no_clause.def")
+    assert design.nets == 6
+    assert design.pins == read_def(CASES / "identical.def").pins
+
+
 def test_def_names():
     print("checking that DEF escapes are kept only where an escaped Verilog name needs them")
     assert def_key("u\\[0\\]") == "u\\[0\\]"

@@ -1,9 +1,13 @@
 """Tests of the block precheck's readers and judgement."""
 
+import shutil
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from hardlib import tech
+from hardlib.block import precheck
 from hardlib.block.precheck import (DENSITY_LAYERS, EDGE_SEAL, RING_MARGIN_UM, PrecheckError, check_inside_ring,
                                     judge, read_density, read_lyrdb, read_pending, ring_size)
 
@@ -161,3 +165,50 @@ def test_ring_top_missing(tmp_path):
     print("checking that a sealed GDS without the named top cell fails with a message naming the file")
     with pytest.raises(PrecheckError, match=r"sealed\.gds: no cell other"):
         check_inside_ring(write_gds(tmp_path / "sealed.gds"), "other", db.DBox(0, 0, 100, 100))
+
+
+# Exit status
+
+
+def kit_stubs(monkeypatch, tmp_path):
+    """Stand-ins for the kit's seal ring, filler and DRC that give the case report and density log."""
+    def klayout(script, arguments, log, environment, layout=None):
+        given = dict(arguments)
+        if "output" in given:
+            write_gds(Path(given["output"]))
+        else:
+            shutil.copy(layout, given["output_file"])
+        return 0
+
+    def run(command, log, environment):
+        drc = Path(next(word for word in command if word.startswith("--run_dir=")).split("=", 1)[1])
+        drc.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / "two_rules.lyrdb", drc / f"filled_{TOP}_full.lyrdb")
+        shutil.copy(CASES / "density.log", drc / f"filled_{TOP}_density.log")
+        Path(log).write_text("Total DRC Run time 1 s\n")
+        return 0
+
+    monkeypatch.setattr(precheck, "kit_path", lambda relative, pdk_root=None: tmp_path / "kit" / Path(relative).name)
+    monkeypatch.setattr(precheck, "klayout", klayout)
+    monkeypatch.setattr(precheck, "run", run)
+
+
+@pytest.mark.parametrize("rows, status, verdict", [
+    ([], 1, "FAIL, 1 rules with errors not in signoff/pending, 0 stale rows"),
+    (["Ant.a"], 0, "open, 1 rules listed in signoff/pending"),
+    (["Ant.a", "M1.b"], 1, "FAIL, 0 rules with errors not in signoff/pending, 1 stale rows"),
+], ids=["unlisted errors", "listed errors", "stale row"])
+def test_exit_status_of_the_judgement(monkeypatch, tmp_path, capsys, rows, status, verdict):
+    print(f"checking that Ant.a with 2 errors and M1.b with none, against the rows {rows}, exit {status}")
+    kit_stubs(monkeypatch, tmp_path)
+    layout = db.Layout()
+    layout.create_cell(TOP).shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100000, 100000))
+    layout.write(str(tmp_path / "merged.gds"))
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{precheck.PENDING_NAME}:{rule} a reason\n" for rule in rows))
+    code = precheck.main(["--gds", str(tmp_path / "merged.gds"), "--top", TOP, "--work", str(tmp_path / "work"),
+                          "--report", str(tmp_path / "report.md"), "--pending", str(pending), "--workers", "1"])
+    output = capsys.readouterr().out
+    print(output)
+    assert code == status
+    assert f"precheck: {verdict}" in output

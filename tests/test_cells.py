@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from hardlib import tech
+from hardlib import schematic, tech
 from hardlib.layout import cells
 from hardlib.layout.pcells import RuleError, Tie
 from hardlib.views.lef import read_pininfo
@@ -191,15 +191,30 @@ def test_shifter_sizes_from_schematic():
     assert sizes["MP5"] == (2.0, 0.45, 1)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("lsefls_no_fingers.spice", "XMN1 does not give w, l and ng"),
-    ("lsefls_no_devices.spice", "no sg13_hv device"),
-    ("missing.spice", "schematic of mvh_lsefls_x1 not found"),
+@pytest.mark.parametrize("cell, case, message", [
+    ("mvh_lsefls_x1", "lsefls_no_fingers.spice", "lsefls_no_fingers.spice:3: XMN1 does not give w, l and ng"),
+    ("mvh_lsefls_x1", "lsefls_no_devices.spice", "lsefls_no_devices.spice:2: subcircuit mvh_lsefls_x1 has no "
+                                                  "\\*.PININFO line"),
+    ("mvh_lsefls_x1", "missing.spice", "schematic of mvh_lsefls_x1 not found"),
+    ("mvh_tap", None, "no sg13_hv device in the schematic of mvh_tap"),
 ])
-def test_shifter_sizes_refused(name, message):
-    print(f"checking that {name} is refused")
-    with pytest.raises(RuleError, match=message):
-        cells.device_sizes("mvh_lsefls_x1", CASES / name)
+def test_shifter_sizes_refused(cell, case, message):
+    print(f"checking that the sizes of {cell} from {case or 'its schematic'} are refused")
+    with pytest.raises(tech.TechError, match=message):
+        cells.device_sizes(cell, CASES / case if case else None)
+
+
+@pytest.mark.parametrize("case, line", [("schematic_after_ends.spice", 7), ("schematic_garbled_inside.spice", 5)])
+def test_build_refuses_garbled_schematic(tmp_path, monkeypatch, capsys, case, line):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    path = folder / "mvh_inv_x1.spice"
+    path.write_text((tech.ROOT / "tests" / "cases" / case).read_text())
+    monkeypatch.setattr(schematic, "SCHEMATICS", folder)
+    print(f"checking that the gds stage refuses {case} as the schematic of mvh_inv_x1 at line {line}")
+    assert cells.main(["--out", str(tmp_path / "gds"), "mvh_inv_x1"]) == 1
+    assert f"gds: {path}:{line}: " in capsys.readouterr().err
+    assert not (tmp_path / "gds" / "mvh_inv_x1.gds").exists()
 
 
 @pytest.mark.parametrize("device, size, message", [

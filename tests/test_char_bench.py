@@ -165,6 +165,36 @@ def test_output_that_ends_off_its_rail(tmp_path):
         bench.measure_edges(synthetic_run(cell, corner, context, 3.3, 0.067), cell, corner, context.settings)
 
 
+class RaisedLowCell:
+    """The drift cell with its output swinging from 1 V to VDD, which no drawn cell does yet."""
+
+    def __init__(self, cell):
+        self.cell = cell
+
+    def __getattr__(self, name):
+        return getattr(self.cell, name)
+
+    def rails(self, pin, corner):
+        low, high = self.cell.rails(pin, corner)
+        return (1.0, high) if pin == "Y" else (low, high)
+
+
+def test_output_with_a_raised_low_rail_is_judged_on_its_own_swing(tmp_path):
+    print("checking that an output on 1 V to 3.3 V ending 45 mV over its low rail passes and 47 mV fails, "
+          "2% of its 2.3 V swing being 46 mV")
+    context, drift, corner = drift_context(tmp_path)
+    cell = RaisedLowCell(drift)
+    for end, settles in ((1.045, True), (1.047, False)):
+        run = synthetic_run(drift, corner, context, 3.3, end)
+        run.results["v(y_0)"] = 1.0 + run.results["v(a_0)"] * 2.3 / 3.3
+        if settles:
+            rise, fall = bench.measure_edges(run, cell, corner, context.settings)[0]
+            assert (rise["output_rising"], fall["output_rising"]) == (True, False)
+            continue
+        with pytest.raises(CharError, match="Y of instance x1 is 1.047 V at .* not settled at 1 V; the window is too short"):
+            bench.measure_edges(run, cell, corner, context.settings)
+
+
 # The settle_ns key
 
 def test_settle_picks_the_greater(tmp_path):
@@ -214,3 +244,19 @@ def test_settle_ns_of_an_unknown_cell(tmp_path):
     bare.write_text(text.replace("[cell.mvh_test_drift]\nsettle_ns = 30\n", "[cell]\nmvh_test_drift = 30\n"))
     with pytest.raises(CharError, match=r"\[cell.mvh_test_drift\]: must be a table"):
         settings.load_settings(bare)
+
+
+# The step_limit key
+
+@pytest.mark.parametrize("limit, message", [(1, None), (0, "step_limit must be positive")])
+def test_step_limit_of_one_is_the_least(tmp_path, limit, message):
+    print(f"checking that a step_limit of {limit} " + (f"fails with '{message}'" if message else "is read"))
+    text = SETTINGS.read_text()
+    assert "step_limit = 200000" in text
+    path = tmp_path / "settings.toml"
+    path.write_text(text.replace("step_limit = 200000", f"step_limit = {limit}"))
+    if message is None:
+        assert settings.load_settings(path).step_limit == 1
+        return
+    with pytest.raises(CharError, match=message):
+        settings.load_settings(path)

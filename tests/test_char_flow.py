@@ -4,6 +4,7 @@ import json
 import os
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -211,3 +212,37 @@ def test_shifter_pins_of_another_supply_refused(tmp_path, supply, message):
                  header | {"corner": slow.record(), "outputs": {"Y": {"max_capacitance_pf": 0.04}}})
     with pytest.raises(CharError, match=message):
         phases.tables(context, "mvh_test_shifter", "tt")
+
+
+# Fastest edge
+
+@pytest.mark.parametrize("slews_ps, settles", [((20, 30, 40, 50, 50), True), ((20, 30, 40, 50, 60), False)],
+                         ids=["settles at the last step", "still moving at the last step"])
+def test_fastest_edge_takes_every_step(tmp_path, monkeypatch, slews_ps, settles):
+    print(f"checking the fastest-edge search with output slews {slews_ps} ps over its {phases.EDGE_ITERATIONS} steps")
+    context = phases.make_context(out=tmp_path, netlists=CASES / "char_netlists",
+                                  library=CASES / "char_shifter_library.toml", settings=CASES / "char_settings.toml")
+    cell, corner = context.cell("mvh_test_shifter"), context.corner("tt")
+    driven = []
+
+    # Stand in for the benches: step N gives its output slew from the table
+    def edges(label, folder, cell, corner, settings, probes, slew, settle):
+        driven.append(slew)
+        return SimpleNamespace(probes=probes, step=int(folder.name.removeprefix("edge_")))
+
+    def measure_edges(run, cell, corner, settings):
+        slew = slews_ps[run.step - 1] * 1e-12
+        return [[{"slew": slew, "output_rising": True}, {"slew": 2 * slew, "output_rising": False}]
+                for _ in run.probes]
+
+    monkeypatch.setattr(bench, "edges", edges)
+    monkeypatch.setattr(bench, "measure_edges", measure_edges)
+    monkeypatch.setattr(spice, "run_all", lambda runs, count=None: runs)
+    if not settles:
+        with pytest.raises(CharError, match="tt: fastest edge did not settle within 1% in 5 iterations"):
+            phases.fastest_edge(context, corner, [cell], 5e-15)
+        return
+    slew, where, history = phases.fastest_edge(context, corner, [cell], 5e-15)
+    assert slew == pytest.approx(50e-12) and where == "mvh_test_shifter A->Y"
+    assert history == pytest.approx([10e-12, 20e-12, 30e-12, 40e-12, 50e-12, 50e-12])
+    assert driven == pytest.approx([10e-12, 20e-12, 30e-12, 40e-12, 50e-12])

@@ -349,6 +349,11 @@ def test_leakage_mean(tmp_path):
           "is not the mean")
 
 
+def test_empty_leakage_list_fails(tmp_path):
+    print("checking a logic cell with an empty leakage list fails with a clear message")
+    fails(tmp_path, "mvh_inv_x1", lambda data: data.update(leakage=[]), "a logic cell needs leakage states")
+
+
 def test_function_and_arcs(tmp_path):
     print("checking a wrong function, a missing or extra arc and a wrong sense fail")
     fails(tmp_path / "function", "mvh_inv_x1", lambda data: data["pins"]["Y"].update(function="A"),
@@ -542,6 +547,14 @@ def test_shifter_supply_not_under_vdd(tmp_path):
                                                                       'supply = { A = "VDDL", Y = "VDDL" }'))
     shifter_fails(tmp_path / "output", ["views_lsefls"], lambda data: data["pins"]["Y"].update(supply="VDDL"),
                   "output Y follows VDDL at 1.2 V", library=library)
+
+
+def test_shifter_input_on_a_zero_volt_supply(tmp_path):
+    print("checking VDDL at 0 V fails as no input under VDD, and 1 mV passes that check to meet the input range")
+    shifter_fails(tmp_path / "zero", SHIFTER_CELLS, lambda data: data["corner"]["params"].update(vddl=0.0),
+                  r"input A follows VDDL at 0 V, but the writer knows only inputs under VDD")
+    shifter_fails(tmp_path / "above", SHIFTER_CELLS, lambda data: data["corner"]["params"].update(vddl=0.001),
+                  r"input_range_v 1.08 to 1.32 V leaves out VDDL at 0.001 V")
 
 
 def test_shifter_corner_without_vddl(tmp_path):

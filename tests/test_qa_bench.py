@@ -101,6 +101,22 @@ def test_liberty_units_refused(tmp_path, old, new, message):
     assert bench.liberty_cell(tech.ROOT / "lib" / "mvh_tt.lib", "mvh_inv_x1").name == "mvh_inv_x1"
 
 
+@pytest.mark.parametrize("low, refused", [("0", True), ("0.001", False)])
+def test_input_range_from_above_zero(tmp_path, low, refused):
+    print(f"checking that an input_voltage_range from {low} V to 1.32 V is {'refused' if refused else 'read'}")
+    old = "input_voltage_range (1.08, 1.32);"
+    text = (tech.ROOT / "lib" / "mvh_tt.lib").read_text()
+    assert old in text
+    path = tmp_path / "range.lib"
+    path.write_text(text.replace(old, f"input_voltage_range ({low}, 1.32);", 1))
+    cell = bench.liberty_cell(path, "mvh_lsefls_x1")
+    if not refused:
+        assert bench.pin_range(cell, "A", "input_voltage_range") == (0.001, 1.32)
+        return
+    with pytest.raises(QaError, match=r"pin A input_voltage_range \(0, 1.32\) does not rise from above 0"):
+        bench.pin_range(cell, "A", "input_voltage_range")
+
+
 def test_cell_entries_read():
     print("checking that each [cell.NAME] table is read with its figure")
     data = {"cell": {"mvh_a": {"figure": "a_min_v", "step_ns": 5}, "mvh_b": {"figure": "b_min_v", "step_ns": 6}}}

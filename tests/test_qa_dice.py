@@ -179,6 +179,22 @@ def test_element_that_is_not_a_transistor_fails(tmp_path):
         dice.read(path, "dice_latch_kept")
 
 
+@pytest.mark.parametrize("fingers, refused", [("1", False), ("0", True), ("two", True)])
+def test_finger_count(tmp_path, fingers, refused):
+    print(f"dice: output PMOS with ng={fingers}")
+    line = "XPQ Q l_x1 VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1"
+    text = (CASES / "dice_latch_kept.spice").read_text()
+    assert line in text
+    path = tmp_path / "latch.spice"
+    path.write_text(text.replace(line, line.replace("ng=1", f"ng={fingers}")))
+    if not refused:
+        devices = dice.read(path, "dice_latch_kept").devices
+        assert [device.fingers for device in devices if device.name == "XPQ"] == [1]
+        return
+    with pytest.raises(dice.DiceError, match=f"XPQ has ng={fingers}, not a whole number of fingers"):
+        dice.read(path, "dice_latch_kept")
+
+
 def test_cell_without_storage_nodes_fails():
     print("dice: inverter")
     with pytest.raises(dice.DiceError, match="no storage node"):

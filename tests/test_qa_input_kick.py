@@ -171,6 +171,19 @@ def bench_run(tmp_path):
                            tmp_path / "run", input_kick.read_settings(), 200000)
 
 
+@pytest.mark.parametrize("vddl, refused", [(0.0, True), (0.001, False)])
+def test_input_on_a_zero_volt_supply_fails(tmp_path, vddl, refused):
+    print(f"checking a corner with VDDL at {vddl} V {'is refused' if refused else 'gives that swing'}")
+    environment = environment_at("tt", tmp_path)
+    params = tuple((name, vddl if name == "vddl" else value) for name, value in environment.corner.params)
+    corner = dataclasses.replace(environment.corner, params=params)
+    if not refused:
+        assert input_kick.shifter(environment.cell(CELL), corner, environment.liberty).swing == vddl
+        return
+    with pytest.raises(QaError, match="corner tt: VDDL is 0 V, so A has no swing"):
+        input_kick.shifter(environment.cell(CELL), corner, environment.liberty)
+
+
 def test_deck_drives_each_instance_from_its_own_buffer(tmp_path):
     print("checking the deck gives each instance its own sg13g2_buf_1 on VDDL, sense source and max_capacitance")
     body = "\n".join(bench_run(tmp_path).body)

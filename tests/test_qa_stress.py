@@ -101,12 +101,19 @@ def test_settings_read():
     ("settings_garbled", "'ramp_ps' must be a positive number"),
     ("settings_rated", "'rated' must be a list"),
     ("settings_window", "must be shorter than window_ns"),
+    ("settings_step_at_window", "ramp_ps and max_step_ps must be shorter than window_ns"),
     ("no_such_folder", "file not found"),
 ])
 def test_settings_refused(folder, message):
     print(f"checking that the settings in {folder} fail with '{message}'")
     with pytest.raises(tech.TechError, match=message):
         stress.load_settings(CASES / folder)
+
+
+def test_step_just_inside_the_window_is_read():
+    print("checking that a max_step_ps 1 ps shorter than the 20 ns window is read")
+    found = stress.load_settings(CASES / "settings_step_inside")
+    assert found.max_step == pytest.approx(19999e-12) and found.window == pytest.approx(20e-9)
 
 
 # Plan of transitions

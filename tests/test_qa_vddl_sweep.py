@@ -127,9 +127,45 @@ def test_bisection_shrinks_by_the_step_count(steps):
 
 
 def test_bisection_fails_when_the_corner_vddl_fails():
-    print("checking that a cell that does not convert at the corner's VDDL fails the bench")
-    with pytest.raises(QaError, match="does not convert at the corner's VDDL of 1.08 V"):
+    print("checking that a cell that does not convert at the corner's VDDL ends the bisection")
+    with pytest.raises(vddl_sweep.NoConversion, match="does not convert at the corner's VDDL of 1.08 V"):
         vddl_sweep.bisect(Converter(1.1), 0.5, 1.08, 8)
+
+
+def test_cell_that_converts_nowhere_prints_a_failed_figure(tmp_path, monkeypatch, capsys):
+    print("checking that a cell that does not convert at the corner's VDDL gets a failed figure, and the next cell "
+          "its number")
+    settings = vddl_sweep.read_settings(CASES / "settings.toml")
+
+    def sweep(environment, cell, entry, given):
+        if cell.name == "test_shifter":
+            raise vddl_sweep.NoConversion("test_shifter at ss: the cell does not convert at the corner's VDDL")
+        return vddl_sweep.Sweep(0.85, (0.84, 0.85), False)
+
+    monkeypatch.setattr(vddl_sweep, "read_settings", lambda: settings)
+    monkeypatch.setattr(vddl_sweep, "sweep_cell", sweep)
+    monkeypatch.setattr(bench.Environment, "cell", lambda environment, name: case_cell(name))
+    monkeypatch.setattr(vddl_sweep, "cells_in", lambda netlist: ["test_shifter", "test_shifter_vddl"])
+    vddl_sweep.measure_all(fake_environment(tmp_path))
+    output = capsys.readouterr().out
+    print(output)
+    assert re.findall(r"^(\w+) = (\S+)$", output, re.M) == [("test_min_vddl_v", "failed"),
+                                                            ("test_vddl_min_vddl_v", "0.85")]
+    assert "does not convert at the corner's VDDL, so test_min_vddl_v has no value" in output
+
+
+def test_other_sweep_errors_still_stop_the_bench(tmp_path, monkeypatch):
+    print("checking that an error other than a missing conversion stops the bench")
+    settings = vddl_sweep.read_settings(CASES / "settings.toml")
+
+    def sweep(environment, cell, entry, given):
+        raise QaError("result file not found")
+
+    monkeypatch.setattr(vddl_sweep, "read_settings", lambda: settings)
+    monkeypatch.setattr(vddl_sweep, "sweep_cell", sweep)
+    monkeypatch.setattr(bench.Environment, "cell", lambda environment, name: case_cell(name))
+    with pytest.raises(QaError, match="result file not found"):
+        vddl_sweep.measure_all(fake_environment(tmp_path))
 
 
 def test_bisection_stops_at_the_lowest_vddl():

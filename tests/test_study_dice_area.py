@@ -111,6 +111,17 @@ def test_least_distance_of_each_kind_in_both_orders():
         assert value == pytest.approx(SPACE)
 
 
+def test_least_distance_of_a_pair_with_two_boxes_in_both_orders():
+    print("dice_area: pair whose second net has a near NMOS box and a far PMOS box, in both orders")
+    near = dice_area.Band("nmos", frozenset({"b"}), 1.0, 1, 0.0, 0.5)
+    far = dice_area.Band("pmos", frozenset({"b"}), 1.0, 1, 3.0, 3.5)
+    first = dice_area.Group("first", 0.0, 1.0, 0.0, (dice_area.Band("nmos", frozenset({"a"}), 1.0, 1, 0.0, 0.5),))
+    case = analysis([], [pair("a", "b")])
+    for bands in ((near, far), (far, near)):
+        groups = (first, dice_area.Group("second", 2.0, 1.0, 0.0, bands))
+        assert dice_area.least_distances(case, groups) == (("same value", 1.0, pair("a", "b")),)
+
+
 # Refused floorplans
 
 def test_pair_inside_one_group_fails():

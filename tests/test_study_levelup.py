@@ -127,6 +127,17 @@ def test_settling_at_the_limit(share, settles):
             levelup.settled(time, wave, VDD, VDD, 1.0, "case")
 
 
+@pytest.mark.parametrize("share, settles", [(levelup.SETTLED, True), (0.0201, False)])
+def test_settling_exactly_at_the_bound(share, settles):
+    print(f"checking Y {share:.2%} of VDD above a 0 V rail {'settles' if settles else 'fails'}")
+    time, wave = np.array([0.0, 1.0]), np.full(2, share * VDD)
+    if settles:
+        levelup.settled(time, wave, 0.0, VDD, 1.0, "case")
+    else:
+        with pytest.raises(measure.MeasureError, match="not within 2% of VDD"):
+            levelup.settled(time, wave, 0.0, VDD, 1.0, "case")
+
+
 # Static currents
 
 def test_static_currents_and_signs(tmp_path):
@@ -328,3 +339,22 @@ def test_delays_against_the_liberty(efls_at_tt, edge, table):
           f"Liberty's {table[:-3]} {expected:.4f} ns at slew {plan.point.slew_ns} ns and load {plan.point.load_pf} pF, "
           f"within {DELAY_BAND:.0%}")
     assert record[f"delay_{edge}_ns"] == pytest.approx(expected, rel=DELAY_BAND)
+
+
+# Command line
+
+@pytest.mark.parametrize("given, corners", [(["--corner", "tt"], ("tt",)), (["--corner", "ss"], ("ss",)),
+                                            ([], ("tt", "ss"))], ids=["tt", "ss", "default"])
+def test_corners_asked_for(tmp_path, monkeypatch, capsys, given, corners):
+    print(f"checking that the arguments {given} run the corners {corners}")
+    asked = []
+
+    # Stand in for the comparison, which takes minutes a corner
+    def compare(out, corner_names=levelup.CORNERS, workers=None):
+        asked.append(tuple(corner_names))
+        raise levelup.ComparisonError("stopped by the test")
+
+    monkeypatch.setattr(levelup, "compare", compare)
+    assert levelup.main([*given, "--out", str(tmp_path / "out"), "--report", str(tmp_path / "page.md")]) == 1
+    assert asked == [corners]
+    assert "stopped by the test" in capsys.readouterr().err

@@ -9,6 +9,7 @@ import pytest
 from hardlib import tech
 from hardlib.char import measure, settings as config, spice
 from hardlib.layout.pcells import RuleError
+from hardlib.source import Source
 from hardlib.study import sizing_efls as study
 
 CASES = tech.ROOT / "tests" / "cases" / "study_efls"
@@ -659,6 +660,7 @@ def test_missing_kit_netlist_fails(tmp_path):
     ("kit_no_ends.spi", "has no .ends"),
     ("kit_ports.spi", "has ports vdd vddio vss i o"),
     ("kit_garbled.spi", "line 4 is not a device line"),
+    ("kit_unknown_word.spi", "line 4 is not a device line this study reads: Xn_lvld_n .* m=2"),
     ("kit_body.spi", "line 4 puts the body of p_lvld on VDDL, expected VDD"),
     ("kit_thin_only.spi", "holds no sg13_hv device"),
 ])
@@ -749,7 +751,8 @@ def report_records():
 def report_text(tmp_path, schematic=()):
     records, earlier, kit = report_records()
     winner = study.pick_winner(records, kit["area_um2"], LIMITS)
-    facts = {"corners": [corner("tt"), corner("ss")], "commit": "abc1234", "changed": [], "seconds": 1234.0,
+    facts = {"corners": [corner("tt"), corner("ss")], "seconds": 1234.0,
+             "source": Source("abc1234", ("tech/corners.toml",), ("tech",)),
              "runs": 444, "workers": 8, "command": "python3 -m hardlib.study.sizing_efls --out /tmp/x",
              "site_width": 0.48, "height": 5.04, "edges": {"tt": (5.87e-15, 1.32), "ss": (5.62e-15, 1.32)},
              "schematic": list(schematic)}
@@ -760,7 +763,8 @@ def report_text(tmp_path, schematic=()):
 def test_report_names_its_run_and_rule(tmp_path):
     print("checking the report names the command, commit, run time and workers, the rule and the clause counts")
     text, winner = report_text(tmp_path)
-    assert "`python3 -m hardlib.study.sizing_efls --out /tmp/x`; do not edit it. The run used commit abc1234." in text
+    assert ("`python3 -m hardlib.study.sizing_efls --out /tmp/x`; do not edit it. The run used commit abc1234 with "
+            "changes in tech/corners.toml." in text)
     assert "It took 1234 s for 444 ngspice runs on 8 workers." in text
     assert ("at most that of the kit's sg13g2_LevelUp (64.94 um2), the winner has the least mean delay at ss" in text
             and "Mean delays within 0.5% of the least are a tie" in text)
@@ -768,6 +772,10 @@ def test_report_names_its_run_and_rule(tmp_path):
     assert f"The winner is {winner['name']}" in text
     assert "| Current from VDDL, A high (nA) | no VDDL pin | no VDDL pin | no VDDL pin | no VDDL pin | 0.15 | 0.15 |" in text
     assert "The winner matches cells/mvh_lsefls_x1.spice" in text
+
+    print("checking the design paragraph gives the winner's leakage in each state")
+    assert ("the cell draws only leakage. The winner below draws 0.001 nA with A low and 0.02 nA with A high at tt "
+            "and 0.001 nA with A low and 0.02 nA with A high at ss in the static deck." in text)
 
 
 def test_report_marks_the_reference_rows(tmp_path):

@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import re
 import sys
 import time
 from pathlib import Path
 
 import klayout.db as db
 
-from hardlib import tech
+from hardlib import schematic, tech
 from hardlib.layout.pcells import Drawing, GateContact, MosStack, Rail, RuleError, Tie, Via1Array, snap_down, snap_up
 
 
@@ -201,27 +200,12 @@ def tap(template, rules, layers):
     return cell
 
 
-SIZE = re.compile(r"\b(w|l|ng)\s*=\s*([0-9.]+)u?", re.I)
-
-
 def device_sizes(name, path=None):
     """{device: (width um, length um, fingers)} of the MOS devices in cells/NAME.spice."""
-    path = Path(path) if path else tech.ROOT / "cells" / f"{name}.spice"
-    if not path.is_file():
-        raise RuleError(f"{path}: schematic of {name} not found")
-    sizes = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("X") or len(words) < 6:
-            continue
-        if words[5] not in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            continue
-        found = {key.lower(): float(value) for key, value in SIZE.findall(line)}
-        if set(found) != {"w", "l", "ng"}:
-            raise RuleError(f"{path}: {words[0]} does not give w, l and ng")
-        sizes[words[0][1:]] = (found["w"], found["l"], int(found["ng"]))
+    cell = schematic.read(path or schematic.path_of(name), name)
+    sizes = {device.name[1:]: (device.width, device.length, device.fingers) for device in cell.devices}
     if not sizes:
-        raise RuleError(f"{path}: no sg13_hv device in the schematic of {name}")
+        raise RuleError(f"{cell.path}: no sg13_hv device in the schematic of {name}")
     return sizes
 
 
@@ -458,6 +442,7 @@ ASSEMBLERS = {"mvh_inv_x1": inv_x1, "mvh_lsefls_x1": lsefls_x1, "mvh_tap": tap}
 def build(name, out_dir, template=None, rules=None, layers=None):
     if name not in ASSEMBLERS:
         raise tech.TechError(f"no assembler for cell '{name}'")
+    schematic.read(schematic.path_of(name), name)
     template = template or tech.load_template()
     rules = rules or tech.load_rules(kit=template.kit)
     layers = layers or tech.load_layers()
@@ -474,7 +459,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     for name in arguments.cells or sorted(ASSEMBLERS):
         start = time.monotonic()
-        cell, path = build(name, arguments.out)
+        try:
+            cell, path = build(name, arguments.out)
+        except tech.TechError as error:
+            print(f"gds: {error}", file=sys.stderr)
+            return 1
         print(f"gds: {name} {cell.width:.2f} x {cell.template.height:.2f} um -> {path} "
               f"({time.monotonic() - start:.1f} s)")
     return 0

@@ -226,7 +226,7 @@ class GateContact:
         x0, y0 = round(x_center - size / 2, 6), round(y_center - size / 2, 6)
         drawing.box("Cont.drawing", x0, y0, x0 + size, y0 + size)
         grow = rules["Cnt.d"]
-        drawing.box("GatPoly.drawing", min(left, x0 - grow), y0 - grow, max(right, x0 + size + grow), y0 + size + grow)
+        drawing.box("GatPoly.drawing", left, y0 - grow, right, y0 + size + grow)
         width = pad_width or size
         low = y0 - rules["M1.c1"] if pad_low is None else min(pad_low, y0 - rules["M1.c1"])
         high = y0 + size + rules["M1.c1"] if pad_high is None else max(pad_high, y0 + size + rules["M1.c1"])

@@ -233,6 +233,11 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def failed(name):
+    """Print a figure whose measurement found no value, which signoff reads as a failed row, not a crash."""
+    print(f"{name} = failed", flush=True)
+
+
 def main(bench, measure, cells_of, argv=None):
     """Run a bench under signoff, or alone at a corner with --corner; any failure exits 1 with its reason.
 

@@ -89,6 +89,10 @@ def failures(checks, vdd):
     return problems
 
 
+class NoConversion(QaError):
+    """The cell does not convert at the top of the sweep, so it has no working VDDL."""
+
+
 @dataclasses.dataclass(frozen=True)
 class Sweep:
     """The least VDDL known to convert, and the last bracket (highest failing, least converting)."""
@@ -107,7 +111,7 @@ def bisect(converts, lowest, highest, steps):
         raise QaError(f"the sweep needs 0 < lowest VDDL < corner VDDL, found {lowest:g} V and {highest:g} V")
     top, bottom = converts([highest, lowest])
     if not top:
-        raise QaError(f"the cell does not convert at the corner's VDDL of {highest:g} V")
+        raise NoConversion(f"the cell does not convert at the corner's VDDL of {highest:g} V")
     if bottom:
         return Sweep(lowest, (lowest, lowest), True)
 
@@ -295,7 +299,7 @@ def sweep_cell(environment, cell, entry, settings):
         found = bisect(converts, settings.lowest_vddl, highest, settings.steps)
     except QaError as error:
         details = "; ".join(reasons.get(highest, []))
-        raise QaError(f"{cell.name} at {corner.name}: {error}" + (f" ({details})" if details else "")) from None
+        raise type(error)(f"{cell.name} at {corner.name}: {error}" + (f" ({details})" if details else "")) from None
     if found.at_lowest:
         environment.say(f"{cell.name} converts at the lowest VDDL of the sweep, {settings.lowest_vddl:g} V, "
                         f"so {entry.figure} is that floor and the cell may convert lower still")
@@ -314,7 +318,14 @@ def measure_all(environment):
     settings = read_settings()
     for name in cells_in(environment.netlist):
         entry = settings.entry(name)
-        found = sweep_cell(environment, environment.cell(name), entry, settings)
+
+        # Report a cell that converts nowhere as a failed figure, so that signoff fails its row
+        try:
+            found = sweep_cell(environment, environment.cell(name), entry, settings)
+        except NoConversion as error:
+            environment.say(f"{error}, so {entry.figure} has no value")
+            bench.failed(entry.figure)
+            continue
         bench.figure(entry.figure, found.least)
 
 

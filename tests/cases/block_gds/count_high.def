@@ -1,3 +1,4 @@
+# Hand-written DEF of one.def declaring 3 components for its 2
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

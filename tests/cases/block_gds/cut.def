@@ -1,3 +1,4 @@
+# Hand-written DEF of one.def cut after its first component
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

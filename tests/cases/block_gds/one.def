@@ -1,3 +1,4 @@
+# Hand-written DEF of block one with one tap and one inverter
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

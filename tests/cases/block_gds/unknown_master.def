@@ -1,3 +1,4 @@
+# Hand-written DEF of one.def placing mvh_nand2_x1, which the library lacks
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

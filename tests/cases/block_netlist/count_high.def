@@ -32,3 +32,4 @@ NETS 6 ;
     - flag\[0\] ( PIN flag\[0\] ) ( u_flag Y ) + USE SIGNAL ;
 END NETS
 END DESIGN
+# Hand-written DEF of small.v whose COMPONENTS count is 5 for 4 entries, kept last as the test checks line numbers

@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with the same instances and connections
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

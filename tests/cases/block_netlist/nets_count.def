@@ -32,3 +32,4 @@ NETS 7 ;
     - flag\[0\] ( PIN flag\[0\] ) ( u_flag Y ) + USE SIGNAL ;
 END NETS
 END DESIGN
+# Hand-written DEF of small.v whose NETS count is 7 for 6 entries, kept last as the test checks line numbers

@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with no COMPONENTS section
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -31,3 +31,4 @@ NETS 6 ;
     - flag\[0\] ( PIN flag\[0\] ) ( u_flag Y ) + USE SIGNAL ;
 END NETS
 END DESIGN
+# Hand-written DEF of small.v with END COMPONENTS left out, kept last as the test checks line numbers

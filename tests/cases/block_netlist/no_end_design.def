@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v cut before END DESIGN
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

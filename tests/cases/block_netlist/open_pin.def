@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with a signal net on the VDD pin of u_first
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

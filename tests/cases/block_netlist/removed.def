@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with u_second removed
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v under the design name other
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with pin A of u_second moved to din[1]
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with u_second swapped to mvh_inv_x2
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with one tap added on a VDD net
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

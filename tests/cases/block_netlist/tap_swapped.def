@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v with u_flag swapped to the tap cell
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,3 +1,4 @@
+# Hand-written DEF of small.v whose net first connects u_third, not in COMPONENTS
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

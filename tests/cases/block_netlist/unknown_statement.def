@@ -33,3 +33,4 @@ NETS 6 ;
     - flag\[0\] ( PIN flag\[0\] ) ( u_flag Y ) + USE SIGNAL ;
 END NETS
 END DESIGN
+# Hand-written DEF of small.v with an unknown FLOORPLAN statement, kept last as the test checks line numbers

@@ -32,3 +32,4 @@ NETS 6 ;
     - flag\[0\] ( PIN flag\[0\] ) ( u_flag Y ) + USE SIGNAL ;
 END NETS
 END DESIGN
+# Hand-written DEF of small.v with the ; after the u_second component left out, kept last as the test checks line numbers

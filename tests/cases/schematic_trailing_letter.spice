@@ -1,0 +1,6 @@
+* mvh_inv_x1 with a letter after a width that the netlist reader would drop
+.subckt mvh_inv_x1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+XMN Y A VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1
+XMP Y A VDD VDD sg13_hv_pmos w=2.0x l=0.45u ng=1
+.ends

@@ -70,7 +70,7 @@ hardlib/study/levelup.py runs the extracted cell and the kit's sg13g2_LevelUp, f
 
 The kit's cell is about twice as fast. It takes 7% more area, and the energy per cycle of the two cells lies within 6% of each other. It needs a VDDL pin, holds two thin-oxide devices on that supply, and at ss draws 1.76 nA from VDDL with A high, over the 1 nA that static_efls allows this library's shifters. The EF-LS converts down to a lower VDDL at both corners.
 
-The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) removes MN1A from a copy of the schematic and the assembler, which opens the diode chain. Its build, `make cell CELL=mvh_lsefls_x1`, redraws and extracts that cell alone, and `signoff run` expects its logic check to fail at tt. At tt the copy powers up with V low and Y high while A is low. At ss its operating point finds the working state, and MCV holds V up through each logic step, so the ss check does not catch it.
+The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) removes MN1A from a copy of the schematic and the assembler, which opens the diode chain. Its build, `make cell CELL=mvh_lsefls_x1`, redraws and extracts that cell alone. Two [[fault]] entries in signoff/hardlib.toml plant it, and each must turn a passing check into a failing one. The first expects the logic check to fail at tt, where the copy powers up with V low and Y high while A is low. At ss its operating point finds the working state, and MCV holds V up through each logic step, so logic passes there. The second expects the convert_margin_efls row to fail. The VDDL sweep finds no working VDDL at tt and prints `efls_min_vddl_v = failed`, and at ss the copy converts only from 1.032 V upwards, over the row's 0.97 V.
 
 ## DICE flip-flop
 
@@ -156,7 +156,7 @@ NWell, pSD and ThickGateOx reach past a cell's side edges by what their enclosur
 
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with the packages in requirements.txt, GNU Make, ngspice 45, Icarus Verilog, OpenSTA (`sta`), Yosys, OpenROAD, KLayout, and the machine's `signoff` command. `signoff` is the library's sign-off: it runs the kit's DRC deck, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with pip, GNU Make, ngspice 45, Icarus Verilog, OpenSTA (`sta`), Yosys, OpenROAD, KLayout, and the machine's `signoff` command. `signoff` is the library's sign-off: it runs the kit's DRC deck, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ## Build
 
@@ -166,6 +166,8 @@ You set up a fresh machine with two commands:
 make          # draw every cell, write its LEF, extract it, characterise it, write Liberty and Verilog
 make check    # the same and the housekeeping block, then the tests, the block's checks and signoff run signoff/hardlib.toml
 ```
+
+`make` first installs the Python packages of requirements.txt into the interpreter it runs, and prints `stage packages: SECONDS s`. That interpreter is `$PYTHON_EXE` when it is set and `python3` otherwise, and you choose another one with `make PYTHON=/path/to/python`. Make records the interpreter in build/requirements.stamp and installs the packages again when requirements.txt changes or when you give another PYTHON. If your system's python3 refuses pip installs, you create a virtual environment and give its interpreter as PYTHON.
 
 Every step has a target for one cell, and characterisation also for one corner, so you can rebuild a single cell:
 
@@ -177,6 +179,10 @@ make char CELL=mvh_inv_x1 CORNER=ss
 make verilog CELL=mvh_inv_x1
 make cell CELL=mvh_inv_x1            # gds, lef and extract of one cell
 ```
+
+CELL, CORNER and BENCH take names from the Makefile's lists CELLS, CORNERS and BENCHES, and unset they mean every one. A name that is not on its list, or an empty value, stops make before any rule runs, with a message that gives the names that exist.
+
+The gds stage reads each cell's schematic with hardlib/schematic.py before it draws the cell. The reader accepts one subcircuit named after the cell, X instances of sg13_hv_nmos or sg13_hv_pmos with four nets and numbers for w, l and ng, and one `*.PININFO` line that gives every port a direction. It refuses any other line and names the file and the line.
 
 | Output | Written by |
 |---|---|
@@ -190,7 +196,9 @@ make cell CELL=mvh_inv_x1            # gds, lef and extract of one cell
 
 The committed views in lef/, lib/ and verilog/ must equal the built ones, which `signoff run` checks. After a change to a layout or to characterisation, run `make views` and commit the three folders.
 
-Each Make stage prints its wall time as `stage NAME: SECONDS s`. CI runs `bash .ci/run`, which installs the Python packages, runs `make check` and prints signoff/pending.
+Each Make stage prints its wall time as `stage NAME: SECONDS s`. CI runs `bash .ci/run`, which installs make and bc when they are missing, runs `make check` and prints signoff/pending. The Python packages come from the first step of `make`.
+
+Each report under doc/ and the precheck report name the commit of the run that wrote them, with the files that differed from it. Outside a git checkout, as in a release archive, a report says that the tree is not a git checkout and is still written.
 
 ## Characterisation
 
@@ -268,7 +276,7 @@ The bench takes each device's terminal nets from the extracted netlist and recor
 
 ### VDDL sweep
 
-The sweep finds the lowest VDDL at which a shifter converts, by the rule of signoff's logic check: Y ends each edge within 10% of VDD of its rail. Each point is one deck with two instances. In one, A rises from a DC operating point with A low, and in the other A falls from a DC operating point with A high. Y must hold the old rail just before the edge and reach the new one 12 ns after it (`step_ns` in benches/vddl_sweep.toml), the step that signoff's logic check takes for the cell. A test holds the two equal. A is driven by a straight ramp at the cell's first slew index, as in the logic check, and Y carries the Liberty max_capacitance. The search bisects 8 times between 0.5 V and the corner's VDDL and reports the lowest VDDL that converted, within 2.7 mV of the edge. A cell that does not convert at the corner's VDDL fails the bench. A shifter joins the sweep with a `[cell.NAME]` table in benches/vddl_sweep.toml and its name in the bench's cell list.
+The sweep finds the lowest VDDL at which a shifter converts, by the rule of signoff's logic check: Y ends each edge within 10% of VDD of its rail. Each point is one deck with two instances. In one, A rises from a DC operating point with A low, and in the other A falls from a DC operating point with A high. Y must hold the old rail just before the edge and reach the new one 12 ns after it (`step_ns` in benches/vddl_sweep.toml), the step that signoff's logic check takes for the cell. A test holds the two equal. A is driven by a straight ramp at the cell's first slew index, as in the logic check, and Y carries the Liberty max_capacitance. The search bisects 8 times between 0.5 V and the corner's VDDL and reports the lowest VDDL that converted, within 2.7 mV of the edge. A cell that does not convert at the corner's VDDL has no working VDDL, so the bench prints its figure as `failed`, which signoff counts as a failed row. Any other error, such as a run that stops, still ends the bench with exit code 1. A shifter joins the sweep with a `[cell.NAME]` table in benches/vddl_sweep.toml and its name in the bench's cell list.
 
 ### Input kick
 
@@ -467,6 +475,8 @@ signoff/pending lists every figure that is not met yet and every cell, bench, st
 | hardlib/qa/ | the specification's benches, their signoff environment, a SPICE netlist reader, and the DICE single-point rule and pair list |
 | hardlib/study/ | the EF-LS sizing study, the comparison with the kit's sg13g2_LevelUp, and the DICE flip-flop's strike run and area estimate |
 | hardlib/logic.py | reader of Liberty functions, shared by the characteriser and the view writers |
+| hardlib/schematic.py | reader of the cells' schematics, which the layout assemblers use |
+| hardlib/source.py | the commit and changed files of the tree, which every report names |
 | lef/, lib/, verilog/ | committed LEF abstracts, Liberty files and Verilog models |
 | signoff/ | sign-off configuration, the locked specification, the pending list |
 | hardlib/block/ | row placement, netlist-kept check, load and slew check, precheck driver |
