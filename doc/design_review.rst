@@ -100,7 +100,7 @@ pending rows that stay open until then.
        the budget table. Every Make stage prints its wall time, and the
        README's Build times section holds the 2-core and 6-core times of
        every stage built so far, with the block, the precheck, the four
-       benches and the one fault, and a projection of characterisation for
+       benches and the two fault entries, and a projection of characterisation for
        the thirteen cells of the plan. The DICE cells and the upset,
        spacing and pair-charge benches are not measured yet, so
        ``plan:ci:budget`` stays pending and every step adds to it.
@@ -413,9 +413,8 @@ ideal 30 ps ramp on A and every edge started from its DC state.
        operating point finds the working state and MCV holds V up through
        each 12 ns logic step, so logic passes there, but the sweep gives
        1.03242 V against the 0.97 V of convert_margin_efls. The second entry
-       names that row. These figures come from ``signoff run --only
-       faults,spec`` on a copy of the working tree that became this change's
-       commit.
+       names that row. These figures come from the fault runs in the two CI
+       runs of commit 9aa56c0 that the README's Build times name.
 
 Cell edges
 ----------

@@ -36,7 +36,7 @@ mvh_lsefls_x1 is the EF-LS shifter of the thesis *Voltage Scaling Interfaces for
 
 With A high, OUT is high and MP1 is off, so V rests two thresholds under VDD and MP2 stays off. The cell then draws a static current of picoamperes, where a single drop left MP2 conducting. When A falls, MP2 charges B from V, MN3 pulls OUT down against MP3, and OUT turns MP1 on, which lifts V to VDD. MCV supplies the charge of B while V still rests low, because the diodes alone recharge V only slowly. A fast edge on A couples into B through MN2, MP2 and the channel of MN3, and MCB keeps every terminal pair within 3.6 V (finding U1 of the design review). The buffer keeps the load off the pass transistor. Without it, MN3 returns the charge of the load into the 1.2 V input net, and the charge drawn by A varies with the load by 2 to 3 times (finding R7).
 
-The sizing study hardlib/study/sizing_efls.py ran 72 two-drop candidates at tt and ss on the schematic, and doc/study_efls.md is its report. It keeps the one-drop cell that was drawn before as the earlier design. You run it again with `make study`, which takes about 20 minutes on eight cores and is not part of `make check`. Every candidate met the clauses of the study, and it chose the fastest mean delay at ss among those whose estimated area is no larger than the kit's sg13g2_LevelUp. The drawn cell takes 25 sites, the same as the estimate.
+The sizing study hardlib/study/sizing_efls.py ran 72 two-drop candidates at tt and ss on the schematic, and doc/study_efls.md is its report. It keeps the one-drop cell that was drawn before as the earlier design. You run it again with `make study`, which is not part of `make check` and took 465 s on eight workers in the run that the report names. In that run every candidate met the clauses of the study, and it chose the fastest mean delay at ss among those whose estimated area is no larger than the kit's sg13g2_LevelUp. The drawn cell takes 25 sites, the same as the estimate.
 
 The Liberty marks the cell `is_level_shifter : true` and `level_shifter_type : LH`. Pin A has `level_shifter_data_pin`, `input_signal_level : VDDL` and `input_voltage_range (1.08, 1.32)`, and Y has `output_voltage_range (3, 3.6)`. The ranges are the supplies of the kit's own sg13g2_io Liberty files, and tech/characterisation.toml holds them. Characterisation drives A from 0 V to VDDL, the corner parameter `vddl`, and measures each delay from A at VDDL/2. Each edge starts from the DC operating point, so the falling edge starts with V two thresholds under VDD, as after a long hold with A high. The cell settles for 30 ns after each edge (`settle_ns` in tech/characterisation.toml). `signoff run` drives A in the same way, from the `levels` key of the cell in signoff/hardlib.toml, and holds each logic vector for 12 ns (`step_ns`), twice the slowest fall of the ss Liberty.
 
@@ -53,11 +53,11 @@ These figures come from the Liberty of the CI runs listed under Build times, at 
 
 The falling output is the slow edge. B rises from V through MP2, and MN3 then pulls OUT down against MP3 until OUT turns MP1 on and V reaches VDD. The pin capacitance of A on a falling edge holds the charge of OUT, which the pass transistor returns to the input net. It does not depend on the load on Y.
 
-signoff does not simulate the study again, so tests/test_crosscheck.py runs the study's winner on its schematic with a straight ramp on A at slew index 2 and a load at load index 2, and compares its delays with the Liberty. It fails beyond 20% or when the falling delay is not the longer one. Run on the working tree that became commit 5c2c324, the schematic gave 0.853 ns rising and 1.905 ns falling at tt (Liberty 0.878 ns and 2.147 ns) and 1.661 ns and 4.395 ns at ss (Liberty 1.728 ns and 5.175 ns). The schematic has none of the cell's 11.6 fF of extracted wiring, which slows the fall most, because MP2 must charge it from V.
+signoff does not simulate the study again, so tests/test_crosscheck.py runs the study's winner on its schematic with a straight ramp on A at slew index 2 and a load at load index 2, and compares its delays with the Liberty. It fails beyond 20% or when the falling delay is not the longer one. Run in the 6-core clone of commit 9aa56c0 after its CI run, the schematic gave 0.853 ns rising and 1.905 ns falling at tt (Liberty 0.878 ns and 2.147 ns) and 1.661 ns and 4.395 ns at ss (Liberty 1.728 ns and 5.175 ns). The schematic has none of the cell's 11.6 fF of extracted wiring (the figure `mvh_lsefls_x1.wiring_fF` of the same CI runs), which slows the fall most, because MP2 must charge it from V.
 
 ### Beside the kit's shifter
 
-hardlib/study/levelup.py runs the extracted cell and the kit's sg13g2_LevelUp, from its SPICE netlist, on the same decks, and doc/levelup.md is its report with the method of each figure. A takes a straight ramp at slew index 2 of the cell's Liberty and Y carries load index 2, as in the table above. You run it with `python -m hardlib.study.levelup --report doc/levelup.md`, which takes about 20 seconds on eight cores and is not part of `make check`.
+hardlib/study/levelup.py runs the extracted cell and the kit's sg13g2_LevelUp, from its SPICE netlist, on the same decks, and doc/levelup.md is its report with the method of each figure. A takes a straight ramp at slew index 2 of the cell's Liberty and Y carries load index 2, as in the table above. You run it with `python -m hardlib.study.levelup --report doc/levelup.md`, which is not part of `make check`. The figures below come from the run that the report names, which took 8 s on eight workers.
 
 | Figure | mvh_lsefls_x1, tt | sg13g2_LevelUp, tt | mvh_lsefls_x1, ss | sg13g2_LevelUp, ss |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ hardlib/study/levelup.py runs the extracted cell and the kit's sg13g2_LevelUp, f
 
 The kit's cell is about twice as fast. It takes 7% more area, and the energy per cycle of the two cells lies within 6% of each other. It needs a VDDL pin, holds two thin-oxide devices on that supply, and at ss draws 1.76 nA from VDDL with A high, over the 1 nA that static_efls allows this library's shifters. The EF-LS converts down to a lower VDDL at both corners.
 
-The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) removes MN1A from a copy of the schematic and the assembler, which opens the diode chain. Its build, `make cell CELL=mvh_lsefls_x1`, redraws and extracts that cell alone. Two [[fault]] entries in signoff/hardlib.toml plant it, and each must turn a passing check into a failing one. The first expects the logic check to fail at tt, where the copy powers up with V low and Y high while A is low. At ss its operating point finds the working state, and MCV holds V up through each logic step, so logic passes there. The second expects the convert_margin_efls row to fail. The VDDL sweep finds no working VDDL at tt and prints `efls_min_vddl_v = failed`, and at ss the copy converts only from 1.032 V upwards, over the row's 0.97 V.
+The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) removes MN1A from a copy of the schematic and the assembler, which opens the diode chain. Its build, `make cell CELL=mvh_lsefls_x1`, redraws and extracts that cell alone. Two [[fault]] entries in signoff/hardlib.toml plant it, and each must turn a passing check into a failing one. The first expects the logic check to fail at tt, where the copy powers up with V low and Y high while A is low. At ss its operating point finds the working state, and MCV holds V up through each logic step, so logic passes there. The second expects the convert_margin_efls row to fail. In the fault runs of the CI runs listed under Build times, the VDDL sweep found no working VDDL at tt and printed `efls_min_vddl_v = failed`, and at ss the copy converted only from 1.032 V upwards, over the row's 0.97 V.
 
 ## DICE flip-flop
 
@@ -115,11 +115,11 @@ The sensitive pairs are generated from the same reading. A pair is two sets of d
 | Successor | the PMOS drains of x(i) with the NMOS drains of x(i+1) | 8 |
 | Writer | each net that reaches a node, with every drain that pairs with the node and with the nets that reach those nodes | 58 |
 
-You print the rule's verdict, the writer nets and all 70 pairs with `$PYTHON -m hardlib.qa.dice mvh_dfrbp_dice_x1`, which exits 1 when the rule is broken. tests/test_qa_dice.py runs the rule on the cell and on hand-written latches in tests/cases, one of which shares a clock driver between x1 and x3 and must fail.
+The counts are those that the command below printed on commit 9aa56c0. You print the rule's verdict, the writer nets and all 70 pairs with `$PYTHON -m hardlib.qa.dice mvh_dfrbp_dice_x1`, which exits 1 when the rule is broken. tests/test_qa_dice.py runs the rule on the cell and on hand-written latches in tests/cases, one of which shares a clock driver between x1 and x3 and must fail.
 
 ### Strike run on the schematic
 
-hardlib/study/dice_sanity.py checks the schematic at tt and ss before it is drawn, and doc/dice_sanity.md is its report with the run that made it. You run it with `make dice-sanity`, which takes about 2 minutes on eight cores and is not part of `make check`. It writes 0 and 1, resets while CLK runs and holds with CLK stopped high and low. It then strikes each storage node and each clock and reset driver output alone with 200 fC, in both stored states and both CLK phases, after D has been set to the opposite value (finding S2 of the design review). Finally it strikes clock driver a together with x3 of the latch that the driver opens, which must flip the cell (finding T1). The results below come from the run that the report names.
+hardlib/study/dice_sanity.py checks the schematic at tt and ss before it is drawn, and doc/dice_sanity.md is its report with the run that made it. You run it with `make dice-sanity`, which is not part of `make check` and took 79 s on eight workers in the run that the report names. It writes 0 and 1, resets while CLK runs and holds with CLK stopped high and low. It then strikes each storage node and each clock and reset driver output alone with 200 fC, in both stored states and both CLK phases, after D has been set to the opposite value (finding S2 of the design review). Finally it strikes clock driver a together with x3 of the latch that the driver opens, which must flip the cell (finding T1). The results below come from the run that the report names.
 
 | Result | tt | ss |
 |---|---|---|
@@ -307,7 +307,7 @@ The falling edge of A sets the input kick. B rises, MN3 turns on, and OUT return
 
 ### Cross-checks
 
-signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. The overshoot row comes from a run of its test with `pytest -s` in the clean clone of ffe9328, and the other rows from runs of their tests with `pytest -s` on the working tree that became commit 5c2c324.
+signoff does not simulate these figures again, so each is compared once with a hand calculation or a second simulation. Every row comes from a run of its test with `pytest -s` in the 6-core clone of commit 9aa56c0 after its CI run.
 
 | Figure | Bench | Second method | Test, and what fails it |
 |---|---|---|---|
@@ -393,7 +393,7 @@ The kit's filler fills only inside a seal ring, so the precheck places the block
 
 ### Figures
 
-These figures come from the 2-core CI run on commit 5c2c324 listed under Build times.
+These figures come from the 2-core CI run on commit 9aa56c0 listed under Build times.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -409,42 +409,41 @@ tests/test_crosscheck.py adds the extracted capacitance of the net stored_0 and 
 
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit 73ddd70 with an empty HOME, side by side on the 8-core development machine. One was limited to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both ended with `SIGNOFF OPEN`, every stage exited 0, and both gave the same figures with 1020 tests passed. `signoff run` includes the four benches of the specification at both corners and the fault run of efls_diode_removed. The sizing study (`make study`), the comparison with sg13g2_LevelUp and the DICE flip-flop's strike run and area estimate are not part of CI.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit 9aa56c0 with an empty HOME, side by side on the 8-core development machine. One was limited to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both exited 0 and ended with `SIGNOFF OPEN`, and both gave the same figures with 1110 tests passed. `signoff run` includes the four benches of the specification at both corners and the two fault runs of efls_diode_removed. The sizing study (`make study`), the comparison with sg13g2_LevelUp and the DICE flip-flop's strike run and area estimate are not part of CI.
 
 | Stage | 6 cores (s) | 2 cores (s) |
 |---|---|---|
-| gds | 1.4 | 0.9 |
-| lef | 1.4 | 1.4 |
-| extract | 4.8 | 4.9 |
-| char | 64.1 | 80.6 |
-| lib | 1.0 | 0.9 |
-| verilog | 1.7 | 1.4 |
-| block | 4.5 | 3.7 |
-| test | 149.7 | 156.7 |
-| kept | 0.2 | 0.1 |
-| limits | 1.5 | 1.6 |
-| precheck | 58.3 | 134.6 |
-| signoff | 44.6 | 77.1 |
-| whole .ci/run | 335 | 466 |
+| packages | 0.9 | 1.0 |
+| gds | 0.8 | 0.7 |
+| lef | 1.0 | 0.7 |
+| extract | 2.5 | 2.4 |
+| char | 29.9 | 38.9 |
+| lib | 0.5 | 0.5 |
+| verilog | 0.7 | 0.7 |
+| block | 2.3 | 2.2 |
+| test | 79.2 | 80.7 |
+| kept | 0.1 | 0.1 |
+| limits | 0.8 | 0.7 |
+| precheck | 27.7 | 68.6 |
+| signoff | 23.8 | 61.0 |
+| whole .ci/run | 170 | 258 |
 
-Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` on two cores in the clean clone of 5c2c324, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time. The static bench runs one operating point.
+Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` with `taskset -c 0,1` in the 2-core clone of 9aa56c0 after its CI run, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time. The static bench runs one operating point.
 
 | Bench | tt (s) | ss (s) |
 |---|---|---|
-| stress | 15.6 | 15.6 |
-| vddl_sweep | 13.1 | 12.3 |
-| input_kick | 3.0 | 2.9 |
-| static | 1.4 | 1.2 |
+| stress | 10.6 | 8.2 |
+| vddl_sweep | 7.5 | 6.4 |
+| input_kick | 1.7 | 2.0 |
+| static | 0.8 | 0.6 |
 
-The test stage grew from 65.6 s in the 2-core run on ffe9328 to 156.7 s, because the tests of the sizing study, of the comparison with sg13g2_LevelUp and of the DICE strike run each run their decks once, and the characteriser's tests start every edge from the DC state. pytest runs one test at a time, so the test stage takes about as long on six cores.
+The tests of the sizing study, of the comparison with sg13g2_LevelUp and of the DICE strike run each run their decks once, and the characteriser's tests start every edge from the DC state. pytest runs one test at a time, so the test stage takes about as long on six cores as on two.
 
-The two-drop mvh_lsefls_x1 settles for 30 ns after each edge, so the char stage took 80.6 s on two cores, against 47.8 s with the one-drop cell in the 2-core run on ffe9328.
-
-The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, 134.6 s on two cores, and the block's place and route takes about 4 s.
+The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, 68.6 s on two cores, and the block's place and route takes about 2 s.
 
 In the two runs on commit df8cc0d, characterisation of the two cells took about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in those runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
 
-The thirteen cells of the plan are projected from these costs. A deck of five 48-device inverter chains (about the size of the DICE flip-flop) took 19.3 s in one ngspice run on this machine, against 0.45 s for the deck of five inverters. The projection scales the cost of a run between these two by the cell's device count (about 24 devices for the latch). It takes 5 runs for each delay arc, 54 runs of one instance for each 3 by 3 constraint table (one stepped transient and five bisection steps for each point), and both corners. The lines for the physical cells and the per-cell phases are estimates, not scaled runs.
+The thirteen cells of the plan are projected from these costs. A deck of five 48-device inverter chains (about the size of the DICE flip-flop) took 19.3 s in one ngspice run, against 0.45 s for the deck of five inverters. Both figures were recorded with commit 0fe7327, and the decks were not kept. The projection scales the cost of a run between these two by the cell's device count (about 24 devices for the latch). It takes 5 runs for each delay arc, 54 runs of one instance for each 3 by 3 constraint table (one stepped transient and five bisection steps for each point), and both corners. The lines for the physical cells and the per-cell phases are estimates, not scaled runs.
 
 | Cells | Delay arcs | Constraint tables | ngspice (s) |
 |---|---|---|---|
@@ -456,7 +455,7 @@ The thirteen cells of the plan are projected from these costs. A deck of five 48
 | pins, library figures and max_capacitance of every cell | | | 300 |
 | total | 12 | 6 | about 3,600 |
 
-That is about 30 minutes on two cores, over the 25 minutes that the plan allows for characterisation. The projection predates the two-drop EF-LS, whose 30 ns settling time makes the shifters' line low, so the projection is a floor. The constraint tables of the flip-flop carry most of it, so the first levers are fewer bisection steps and a 2 by 2 or 3 by 2 constraint grid where the arcs check still passes.
+That is about 30 minutes on two cores, over the 25 minutes that the plan allows for characterisation. The projection predates the two-drop EF-LS, whose 30 ns settling time makes the shifters' line low. It also scales the ngspice times of those earlier runs, and the char stage of the same three cells with the same code took 38.9 s on two cores on 9aa56c0 against 80.6 s on 73ddd70, so the projection may be high by as much as half. The constraint tables of the flip-flop carry most of it, so the first levers are fewer bisection steps and a 2 by 2 or 3 by 2 constraint grid where the arcs check still passes.
 
 ## Open items
 
