@@ -3,8 +3,10 @@
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/hardlib.toml
-CELLS := mvh_inv_x1 mvh_lsefls_x1 mvh_tap
+CELLS := mvh_dfrbp_dice_x1 mvh_inv_x1 mvh_lsefls_x1 mvh_tap
 CELL ?= $(CELLS)
+# Cells with Liberty and Verilog models. The flip-flop is drawn and placed, and its characterisation comes next.
+MODELLED := mvh_inv_x1 mvh_lsefls_x1 mvh_tap
 CORNERS := tt ss
 CORNER ?= $(CORNERS)
 LIBRARY := mvh
@@ -15,7 +17,7 @@ SITE := mvh_site
 LAYOUT_SOURCES := $(wildcard hardlib/*.py hardlib/layout/*.py) hardlib/qa/__init__.py hardlib/qa/netlist.py tech/template.toml tech/rules.toml tech/layers.toml
 LEF_SOURCES := hardlib/views/lef.py tech/template.toml tech/layers.toml
 CHAR_SOURCES := $(wildcard hardlib/char/*.py) tech/characterisation.toml cells/library.toml signoff/hardlib.limits.toml
-LIBERTY_SOURCES := hardlib/views/liberty.py $(wildcard hardlib/views/templates/*.j2) tech/characterisation.toml cells/library.toml $(CELLS:%=cells/%.spice)
+LIBERTY_SOURCES := hardlib/views/liberty.py $(wildcard hardlib/views/templates/*.j2) tech/characterisation.toml cells/library.toml $(MODELLED:%=cells/%.spice)
 VERILOG_SOURCES := hardlib/views/verilog.py $(wildcard hardlib/views/templates/*.j2) cells/library.toml
 
 BENCHES := stress vddl_sweep input_kick static
@@ -35,11 +37,15 @@ BLOCK_SOURCES := block/$(BLOCK).v block/$(BLOCK).sdc $(wildcard block/platform/*
 OPENROAD ?= openroad
 THREADS ?= $(shell nproc)
 
-.PHONY: all gds lef extract cell char lib verilog views benches block block-check precheck study dice-sanity dice-area test signoff check layers clean
+.PHONY: all nothing gds lef extract cell char lib verilog views benches block block-check precheck study dice-sanity dice-area test signoff check layers clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: gds lef extract char lib verilog
+
+# Stand in for an empty target list, such as the models of a cell that has none yet
+nothing:
+	@:
 
 # Install the Python packages for this interpreter, again when requirements.txt changes
 REQUIREMENTS := build/requirements.stamp
@@ -81,7 +87,7 @@ cell:
 
 # Characterise each cell at each corner
 char: extract
-	@$(STAGE) char $(MAKE) --no-print-directory $(foreach corner,$(CORNER),$(CELL:%=build/char/$(corner)/%.json))
+	@$(STAGE) char $(MAKE) --no-print-directory nothing $(foreach corner,$(CORNER),$(patsubst %,build/char/$(corner)/%.json,$(filter $(MODELLED),$(CELL))))
 
 build/char/%.limits.json: build/extracted/%.spice $(CHAR_SOURCES) | $(REQUIREMENTS)
 	$(PYTHON) -m hardlib.char limits $*
@@ -91,7 +97,7 @@ define CORNER_RULES
 build/char/$(1)/%.pins.json: build/extracted/%.spice $(CHAR_SOURCES) | $(REQUIREMENTS)
 	$(PYTHON) -m hardlib.char pins --corner $(1) $$*
 
-build/char/$(1)/library.stamp: $(CELLS:%=build/char/$(1)/%.pins.json) $(CELLS:%=build/extracted/%.spice) | $(REQUIREMENTS)
+build/char/$(1)/library.stamp: $(MODELLED:%=build/char/$(1)/%.pins.json) $(MODELLED:%=build/extracted/%.spice) | $(REQUIREMENTS)
 	$(PYTHON) -m hardlib.char library --corner $(1)
 	touch $$@
 
@@ -100,7 +106,7 @@ build/char/$(1)/library.json: build/char/$(1)/library.stamp ;
 build/char/$(1)/%.json: build/char/$(1)/library.json build/char/%.limits.json build/extracted/%.spice | $(REQUIREMENTS)
 	$(PYTHON) -m hardlib.char tables --corner $(1) $$*
 
-build/lib/$(LIBRARY)_$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(CELLS:%=build/lef/%.lef) $(LIBERTY_SOURCES) | $(REQUIREMENTS)
+build/lib/$(LIBRARY)_$(1).lib: $(MODELLED:%=build/char/$(1)/%.json) $(MODELLED:%=build/lef/%.lef) $(LIBERTY_SOURCES) | $(REQUIREMENTS)
 	$(PYTHON) -m hardlib.views.liberty --corner $(1) --char build/char --lef build/lef --out build/lib
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CORNER_RULES,$(corner))))
@@ -111,7 +117,7 @@ lib: char lef
 
 # Write Verilog models with delays from the typical Liberty
 verilog: lib
-	@$(STAGE) verilog $(MAKE) --no-print-directory $(CELL:%=build/verilog/%.v)
+	@$(STAGE) verilog $(MAKE) --no-print-directory nothing $(patsubst %,build/verilog/%.v,$(filter $(MODELLED),$(CELL)))
 
 build/verilog/%.v: build/lib/$(LIBRARY)_$(VERILOG_CORNER).lib $(VERILOG_SOURCES) | $(REQUIREMENTS)
 	$(PYTHON) -m hardlib.views.verilog --lib $< --out build/verilog $*

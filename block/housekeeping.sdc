@@ -1,11 +1,11 @@
 # Housekeeping block constraints
 
-# The block has no clock pin yet, so one virtual clock times the ports.
-create_clock -name vclk -period 10.0
+# Clock the flip-flops
+create_clock -name clk -period 10.0 [get_ports clk]
 
 # Set port delays
-set_input_delay 2.0 -clock vclk [all_inputs]
-set_output_delay 2.0 -clock vclk [all_outputs]
+set_input_delay 2.0 -clock clk [all_inputs -no_clocks]
+set_output_delay 2.0 -clock clk [all_outputs]
 
 # Set port edges and loads
 set_input_transition 0.2 [all_inputs]

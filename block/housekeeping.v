@@ -1,10 +1,12 @@
 // Housekeeping register frame
 
-// Each 1.2 V input passes an EF-LS level shifter, a store stage and a two-inverter output stage. Later
-// issues replace the store stages with DICE flip-flops and the output pairs with inverters and buffers,
-// so the instances carry those names now.
+// Each 1.2 V input passes an EF-LS level shifter and is stored in a DICE flip-flop with a shared clock
+// and reset, then leaves through a two-inverter output stage. Later issues replace the output pairs with
+// inverters and buffers, so the instances carry those names now. Q_N of each flip-flop stays open.
 
 module housekeeping (
+    input  wire       clk,
+    input  wire       reset_b,
     input  wire [7:0] din,
     output wire [7:0] dout,
     output wire       mode,
@@ -27,15 +29,15 @@ module housekeeping (
     mvh_lsefls_x1 u_shift_6 (.A(din[6]), .Y(level_6));
     mvh_lsefls_x1 u_shift_7 (.A(din[7]), .Y(level_7));
 
-    // Store stages
-    mvh_inv_x1 u_store_0 (.A(level_0), .Y(stored_0));
-    mvh_inv_x1 u_store_1 (.A(level_1), .Y(stored_1));
-    mvh_inv_x1 u_store_2 (.A(level_2), .Y(stored_2));
-    mvh_inv_x1 u_store_3 (.A(level_3), .Y(stored_3));
-    mvh_inv_x1 u_store_4 (.A(level_4), .Y(stored_4));
-    mvh_inv_x1 u_store_5 (.A(level_5), .Y(stored_5));
-    mvh_inv_x1 u_store_6 (.A(level_6), .Y(stored_6));
-    mvh_inv_x1 u_store_7 (.A(level_7), .Y(stored_7));
+    // Store the shifted inputs
+    mvh_dfrbp_dice_x1 u_store_0 (.D(level_0), .CLK(clk), .RESET_B(reset_b), .Q(stored_0), .Q_N());
+    mvh_dfrbp_dice_x1 u_store_1 (.D(level_1), .CLK(clk), .RESET_B(reset_b), .Q(stored_1), .Q_N());
+    mvh_dfrbp_dice_x1 u_store_2 (.D(level_2), .CLK(clk), .RESET_B(reset_b), .Q(stored_2), .Q_N());
+    mvh_dfrbp_dice_x1 u_store_3 (.D(level_3), .CLK(clk), .RESET_B(reset_b), .Q(stored_3), .Q_N());
+    mvh_dfrbp_dice_x1 u_store_4 (.D(level_4), .CLK(clk), .RESET_B(reset_b), .Q(stored_4), .Q_N());
+    mvh_dfrbp_dice_x1 u_store_5 (.D(level_5), .CLK(clk), .RESET_B(reset_b), .Q(stored_5), .Q_N());
+    mvh_dfrbp_dice_x1 u_store_6 (.D(level_6), .CLK(clk), .RESET_B(reset_b), .Q(stored_6), .Q_N());
+    mvh_dfrbp_dice_x1 u_store_7 (.D(level_7), .CLK(clk), .RESET_B(reset_b), .Q(stored_7), .Q_N());
 
     // Output stages
     mvh_inv_x1 u_drive_0 (.A(stored_0), .Y(drive_0));

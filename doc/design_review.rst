@@ -221,11 +221,13 @@ is built and the case is run.
        rows. This is applied before the flip-flop is placed.
      - ``hardlib/qa/dice.py`` generates these pairs from the schematic in
        both latches, eight in the flip-flop, and ``tests/test_qa_dice.py``
-       holds each one in a hand-written latch. The area estimate
-       (doc/dice_area.md) keeps them at least 2.71 um apart across the
-       bands. The spacing measurement judges them on the layout in the
-       spacing_dfrbp and spacing_dlhq rows. Step 5 builds it, and
-       ``review:S1`` stays pending until then.
+       holds each one in a hand-written latch. The drawn flip-flop keeps
+       them at least 5.137 um apart (m_x2's PMOS drain with m_x3's NMOS
+       drain), by the assembler's own measurement of its drawn Activ
+       regions, which fails the build under 2.0 um. The spacing measurement
+       on the extracted layout judges them in the spacing_dfrbp and
+       spacing_dlhq rows. Step 5 builds it, and ``review:S1`` stays pending
+       until then.
    * - S2
      - medium
      - The upset bench does not set D. A strike on an internal clock net
@@ -300,9 +302,13 @@ the plan. T2's covering tests are built, and T1 and T3 are covered in part.
        ``tests/test_qa_dice.py`` keeps driver a with x3 in it, for a
        hand-written latch and for the flip-flop. In the schematic strike
        run, clk_a or clk_a_n struck with x3 at 200 fC each flipped the cell
-       in all 16 cases, while neither net alone flipped it. The spacing
-       rows on the list and the pair-charge bench are still to come. Step 5
-       builds them, and ``review:T1`` stays pending until then.
+       in all 16 cases, while neither net alone flipped it. The drawn
+       flip-flop keeps every writer pair at least 14.320 um apart (m_x4's
+       NMOS drain with rst_b) and every same-value pair at least 3.449 um
+       apart (m_x2 with m_x4), by the assembler's measurement of its drawn
+       Activ regions. The spacing rows on the list and the pair-charge
+       bench are still to come. Step 5 builds them, and ``review:T1`` stays
+       pending until then.
    * - T2
      - medium
      - A one-site gap in a row leaves ThickGateOx 0.15 um and NWell 0.07 um
@@ -416,6 +422,98 @@ ideal 30 ps ramp on A and every edge started from its DC state.
        names that row. These figures come from the fault runs in the two CI
        runs of commit 9aa56c0 that the README's Build times name.
 
+Cases of the fifth review
+-------------------------
+
+A fifth review came when the drawn flip-flop needed taps more than 30 um
+apart. One reviewer read the plan, the locked specification, the list of
+reference documents, the latch-up rules of the *SG13G2 Layout Rules*
+(section 7.2.2) and the kit's DRC decks, and ran nothing. It also read a
+public copy of OpenROAD's tapcell source. The change it judged was a tap
+pitch of 36 um for a flip-flop drawn with one line of devices in each band.
+
+The review advised a taller row for a flip-flop over 70 sites, and 36 um
+only with V2, V4 and V5 in place. The drawn flip-flop is 73 sites, and the
+project took 36 um against that advice, because a tap on each side of the
+flip-flop then lies exactly 36.00 um from the next and a taller row would
+redraw and recharacterise every cell. V2 and V4 stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - The width of 31 um was a lower bound from the device count alone. A
+       flip-flop of 74 sites or more with a tap beside it exceeds 36 um,
+       and the new pitch fails as 30 um did.
+     - Place the flip-flop first and set the pitch from its drawn width.
+     - The drawn flip-flop is 73 sites (35.04 um), so the tap centres on
+       either side lie 36.00 um apart. ``hardlib/block/rows.py`` refuses
+       taps further apart than the template's pitch, with its cases in
+       ``tests/test_block_rows.py``.
+   * - V2
+     - high
+     - Nothing checks latch-up on the block. The precheck mode of the
+       kit's deck skips LU.b, and LU.a is only in the kit's extra deck,
+       which the kit calls untested.
+     - Run LU.b in full mode and LU.a from the extra deck on the merged
+       block, with a planted block that lacks one tap.
+     - Not built. ``review:V2`` stays pending.
+   * - V3
+     - medium
+     - LU.a and LU.b measure to the edge of the tie's Activ, not to the tap's
+       centre, and the vertical offset from the tie adds to the distance.
+     - State the limit as the distance to mvh_tap's drawn tie.
+     - The template states it so. The ties of mvh_tap span the heights of
+       the flip-flop's NMOS and PMOS Activ, so the farthest active area of
+       the flip-flop lies 17.87 um along the row from the nearest tie's
+       Activ, by the drawn widths. V2's run would measure it.
+   * - V4
+     - high
+     - The VDDL island of the DCVS shifter cuts the row's NWell, and the
+       pieces between islands may have no tie within reach.
+     - A tap at both ends of the DCVS segment, and that segment kept out of
+       rows without a row above.
+     - Step 6 draws the DCVS. ``review:V4`` stays pending.
+   * - V5
+     - medium
+     - OpenROAD's tapcell places inner-row taps at twice its distance,
+       staggered, and skips rows whose orientation the tap's symmetry
+       does not allow.
+     - Set tapcell's distance to half the pitch and give mvh_tap the
+       symmetry X Y.
+     - The block places its taps with the project's row script, not
+       tapcell, and mvh_tap's LEF has SYMMETRY X Y. The placer-driven
+       block of step 6 must set the distance, as ``plan:block:placer``
+       says.
+   * - V6
+     - medium
+     - The plan still says 30 um in its Row template and Block sections.
+     - One value, in the template, that the row script reads.
+     - tech/template.toml holds 36 um with its reason, and
+       ``hardlib/block/rows.py`` reads it. The plan is read-only to the
+       project, so ``review:V6`` stays pending.
+   * - V7
+     - medium
+     - The plan settles the row height at the first layouts of the EF-LS
+       and the flip-flop, and this change fixes 5.04 um without saying so.
+     - Record the row height with the change.
+     - The row height stays 5.04 um, settled by this change, and
+       ``plan:row:height`` is removed.
+   * - V8
+     - low
+     - The target of 2.5 times sg13g2_dfrbp_1 is in neither the plan nor the
+       locked limits.
+     - None; keep every sensitive pair 2.0 um apart.
+     - The drawn flip-flop is 3.36 times the kit cell, reported under
+       ``plan:area:mvh_dfrbp_dice_x1``.
+
 Cell edges
 ----------
 
@@ -444,11 +542,13 @@ rule or the design.
   ``signoff routed``. The final step therefore writes the DEF, the netlist
   and the database before it extracts the parasitics.
 * The kit's filler.py fills only inside a seal ring. The precheck places the
-  merged block in the kit's seal ring (sealring.py) of 205.44 um before it
-  fills. The ring's hole, 132.6 um on a side on Metal1, is 42% of that
-  tile, so the global density rules
-  (AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c) cannot pass. Each stands in
-  ``signoff/pending`` with its figure, and doc/precheck.md gives the run.
+  merged block in the kit's seal ring (sealring.py), whose size follows the
+  block, before it fills. With the flip-flops the tile is 344.64 um and the
+  ring's hole, 271.8 um on a side on Metal1, is 62% of it, so the global
+  density rules of Activ and Metal1 to Metal5 (AFil.g, M1.j to M5.j) cannot
+  pass, while those of GatPoly and the top metals now do. Each failing rule
+  stands in ``signoff/pending`` with its figure, and doc/precheck.md gives
+  the run.
 
 EF-LS level shifter
 -------------------
@@ -487,7 +587,20 @@ and reset device inside the cell hangs on an internal driver of its own node.
 The area estimate places the 56 devices in nine columns along the row and
 gives 71 sites, 3.26 times sg13g2_dfrbp_1, against the project's target of
 2.5 times. No pair needs a gap of its own, so the width follows from the
-device count. The drawn cell settles the figure in the next part of step 5.
+device count.
+
+The drawn flip-flop is 73 sites (35.04 by 5.04 um, 176.6 um2), 3.36 times
+sg13g2_dfrbp_1. Each band holds one line of devices. The B half (x3 and
+its drivers) lies left of the data gate and the A half (x1 and its
+drivers) right of it, and the even nodes change halves between the bands,
+because x2's NMOS drain pairs with the A writers and its PMOS drain with
+the B writers. Every NMOS drain lies more than 2.0 um below every PMOS
+drain, because no sensitive device is wider than 1.0 um, so only drains
+in the same band need to lie apart along the row. A track router
+(``hardlib/layout/route.py``) joins the nets over Metal2 and Metal3 and
+leaves the pins on Metal3, where the block reaches them from Metal4.
+A flip-flop with a tap on each side needs taps 36 um apart, which the
+fifth review judged.
 
 Adding a finding
 ----------------

@@ -55,7 +55,7 @@ def sdc_with(lines):
     return text.replace(SLEW_LINE, "\n".join(lines))
 
 
-def run(tmp_path, capsys, corner, spef=None, sdc=None, lib=None, verilog=None):
+def run(tmp_path, capsys, corner, spef=None, sdc=None, lib=None, verilog=None, pending=None):
     """Run the check on the case and return (exit code, output)."""
     paths = {"spef": CASES / "chain.spef", "sdc": CASES / "chain.sdc"}
     for key, text in (("spef", spef), ("sdc", sdc)):
@@ -64,7 +64,8 @@ def run(tmp_path, capsys, corner, spef=None, sdc=None, lib=None, verilog=None):
             paths[key].write_text(text)
     code = limits.main(["--corner", corner, "--lib", str(lib or LIBRARIES[corner]),
                         "--verilog", str(verilog or CASES / "chain.v"), "--spef", str(paths["spef"]),
-                        "--sdc", str(paths["sdc"]), "--top", "chain"])
+                        "--sdc", str(paths["sdc"]), "--top", "chain"]
+                       + (["--pending", str(pending)] if pending else []))
     output = capsys.readouterr().out
     print(output)
     return code, output
@@ -229,6 +230,72 @@ def test_cell_missing_from_library_fails(capsys, tmp_path):
     code, output = run(tmp_path, capsys, "tt", verilog=verilog)
     assert code == 2
     assert "no cell mvh_buf_x1" in output
+
+
+# Cells without Liberty
+
+def mystery_case(tmp_path, rows):
+    """The chain with its middle inverter of a cell that has no Liberty, and a pending list of rows."""
+    verilog = tmp_path / "chain.v"
+    verilog.write_text((CASES / "chain.v").read_text().replace("mvh_inv_x1 u_second", "mvh_mystery u_second"))
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{row}\n" for row in rows))
+    return verilog, pending
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cell_left_open_by_a_row(tmp_path, capsys, corner):
+    print("checking that a cell with a chain:limits row leaves its pins and their nets' pins open")
+    verilog, pending = mystery_case(tmp_path, ["chain:limits:mvh_mystery it has no Liberty yet"])
+    code, output = run(tmp_path, capsys, corner, verilog=verilog, pending=pending)
+    assert code == 0
+    assert "open, 4 pins on the nets of mvh_mystery" in output
+    assert "u_first/Y, u_second/A, u_second/Y, u_third/A" in output
+    assert "all 2 pins are inside their limits" in output
+
+
+def test_cell_without_a_row_fails(tmp_path, capsys):
+    print("checking that a cell with no Liberty and no pending row exits 2")
+    verilog, pending = mystery_case(tmp_path, [])
+    code, output = run(tmp_path, capsys, "tt", verilog=verilog, pending=pending)
+    assert code == 2
+    assert "no cell mvh_mystery" in output
+
+
+def test_stale_row_fails(tmp_path, capsys):
+    print("checking that a row for a cell with no instance exits 2")
+    _, pending = mystery_case(tmp_path, ["chain:limits:mvh_mystery it has no Liberty yet"])
+    code, output = run(tmp_path, capsys, "tt", pending=pending)
+    assert code == 2
+    assert "remove the row" in output
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["chain:limits:mvh_mystery"], "needs a cell and a reason"),
+    (["chain:limits: it has no Liberty yet"], "needs a cell and a reason"),
+])
+def test_garbled_row_fails(tmp_path, capsys, rows, message):
+    print(f"checking that the pending rows {rows} exit 2")
+    verilog, pending = mystery_case(tmp_path, rows)
+    code, output = run(tmp_path, capsys, "tt", verilog=verilog, pending=pending)
+    assert code == 2
+    assert message in output
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    print("checking that a missing pending list exits 2")
+    code, output = run(tmp_path, capsys, "tt", pending=tmp_path / "absent")
+    assert code == 2
+    assert "pending list not found" in output
+
+
+def test_black_box_of_a_cell_not_left_open_fails():
+    print("checking that OpenSTA's black box of a cell that no row leaves open fails the report")
+    line = "Warning 198: chain.v line 11, module mvh_mystery not found. Creating black box for u_second."
+    text = line + "\n" + report(PIN_LINES)
+    assert limits.parse_report(text, "case", {"mvh_mystery": "reason"})
+    with pytest.raises(LimitsError, match="no Liberty cell mvh_mystery"):
+        limits.parse_report(text, "case")
 
 
 # OpenSTA output

@@ -37,11 +37,14 @@ def test_small_netlist():
 
 
 def test_housekeeping_netlist():
-    print("checking that block/housekeeping.v reads as 8 mvh_lsefls_x1 and 32 mvh_inv_x1 instances")
+    print("checking that block/housekeeping.v reads as 8 mvh_lsefls_x1, 8 mvh_dfrbp_dice_x1 and 24 mvh_inv_x1 instances")
     netlist = read_verilog(tech.ROOT / "block" / "housekeeping.v", "housekeeping")
     masters = [instance.master for instance in netlist.instances.values()]
     assert len(masters) == 40
-    assert masters.count("mvh_lsefls_x1") == 8 and masters.count("mvh_inv_x1") == 32
+    assert masters.count("mvh_lsefls_x1") == 8 and masters.count("mvh_dfrbp_dice_x1") == 8
+    assert masters.count("mvh_inv_x1") == 24
+    assert netlist.instances["u_store_3"].pins == {"D": "level_3", "CLK": "clk", "RESET_B": "reset_b",
+                                                   "Q": "stored_3", "Q_N": None}
     assert netlist.instances["u_shift_5"].master == "mvh_lsefls_x1"
     assert netlist.instances["u_shift_5"].pins == {"A": "din[5]", "Y": "level_5"}
     assert netlist.instances["u_buffer_3"].pins == {"A": "drive_3", "Y": "dout[3]"}

@@ -44,23 +44,23 @@ def tap_spacings(placements):
 def test_case_widths():
     print("checking the case LEF widths: tap 0.96 um, inverter 1.44 um, one-site master 0.48 um")
     assert WIDTHS == {"mvh_tap": 960, "mvh_inv_x1": 1440, "test_one_site": 480, "test_odd": 720}
-    assert TEMPLATE.tap_pitch == 30.0 and TEMPLATE.site_width == 0.48
+    assert TEMPLATE.tap_pitch == 36.0 and TEMPLATE.site_width == 0.48
 
 
 # Tap pitch
 
 
 def test_tap_pitch_past():
-    print("checking that tap centres 30.24 um apart, one site past the 30 um pitch, are refused")
-    with pytest.raises(RowError, match=r"row 0: taps tap_0_1 and the one before lie 30\.240 um apart"):
+    print("checking that tap centres 36.48 um apart, one site past the 36 um pitch, are refused")
+    with pytest.raises(RowError, match=r"row 0: taps tap_0_1 and the one before lie 36\.480 um apart"):
         place("pitch_past.toml", "wide.v", "wide")
 
 
 def test_tap_pitch_inside():
-    print("checking that tap centres 29.76 um apart, one site inside the 30 um pitch, are accepted")
+    print("checking that tap centres 36.00 um apart, at the 36 um pitch, are accepted")
     placements, width, height = place("pitch_inside.toml", "wide.v", "wide")
-    assert tap_spacings(placements) == [29760, 1440]
-    assert width == 32160 and height == 5040
+    assert tap_spacings(placements) == [36000, 1440]
+    assert width == 38400 and height == 5040
 
 
 # Row widths
@@ -174,18 +174,19 @@ def test_rows_file_refused(rows_name, message):
 
 
 def test_housekeeping_rows():
-    print("checking that block/rows.toml places housekeeping.v in 2 rows of 40 instances and 10 taps, R0 then MX")
+    print("checking that block/rows.toml places housekeeping.v in 2 rows of 40 instances and 20 taps, R0 then MX")
     rows = read_rows(tech.ROOT / "block" / "rows.toml")
     masters = masters_of(tech.ROOT / "block" / "housekeeping.v", "housekeeping")
     widths = widths_from_lef(list(masters.values()) + [TAP], tech.ROOT / "lef")
     placements, width, height = lay_rows(rows, masters, widths, TEMPLATE)
     taps = [placement for placement in placements if placement.master == TAP]
     instances = [placement for placement in placements if placement.master != TAP]
-    assert len(rows) == 2 and len(instances) == 40 and len(taps) == 10
+    assert len(rows) == 2 and len(instances) == 40 and len(taps) == 20
     assert sorted(placement.name for placement in instances) == sorted(masters)
     assert {(placement.row, placement.orientation, placement.y_nm) for placement in placements} == {
         (0, "R0", 0), (1, "MX", 5040)}
-    assert width == 75840 and height == 10080
+    assert width == 215040 and height == 10080
+    assert max(tap_spacings(placements)) == 36000
 
 
 def test_tcl_placements(tmp_path):
@@ -202,8 +203,8 @@ def test_tcl_placements(tmp_path):
     entries = re.findall(r"^    \{(\S+) (\S+) (\S+) (\S+) (\S+)\}$", text, re.MULTILINE)
     expected = [(placement.name, placement.master, f"{placement.x_nm / 1000:g}", f"{placement.y_nm / 1000:g}",
                  placement.orientation) for placement in placements]
-    assert Counter(entries) == Counter(expected) and len(entries) == 50
+    assert Counter(entries) == Counter(expected) and len(entries) == 60
     assert max(Counter(name for name, *_ in entries).values()) == 1
-    for line in ("set rows_width 75.84", "set rows_height 10.08", "set rows_count 2", "set tap_cell mvh_tap",
+    for line in ("set rows_width 215.04", "set rows_height 10.08", "set rows_count 2", "set tap_cell mvh_tap",
                  "set site_name mvh_site"):
         assert line in text.splitlines()

@@ -12,11 +12,13 @@ LAYERS = tech.load_layers()
 
 
 def read_labels(layout, cell):
-    """Metal1 labels drawn in one cell."""
-    index = layout.find_layer(*LAYERS["Metal1.text"])
-    if index is None:
-        return set()
-    return {shape.text.string for shape in cell.each_shape(index) if shape.is_text()}
+    """Labels drawn on the metals of one cell."""
+    labels = set()
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index = layout.find_layer(*LAYERS[f"{metal}.text"])
+        if index is not None:
+            labels |= {shape.text.string for shape in cell.each_shape(index) if shape.is_text()}
+    return labels
 
 
 @pytest.mark.parametrize("name", sorted(cells.ASSEMBLERS))
@@ -51,7 +53,7 @@ def test_unknown_cell_refused(tmp_path):
 def test_main_writes_every_cell(tmp_path, capsys):
     assert cells.main(["--out", str(tmp_path)]) == 0
     assert sorted(path.stem for path in tmp_path.glob("*.gds")) == sorted(cells.ASSEMBLERS)
-    assert capsys.readouterr().out.count("gds: ") == len(cells.ASSEMBLERS)
+    assert capsys.readouterr().out.count(" -> ") == len(cells.ASSEMBLERS)
 
 
 # Device bands of the row

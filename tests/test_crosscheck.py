@@ -159,18 +159,19 @@ def test_routed_load_is_pins_and_wire(corner):
     block = ROOT / "build" / "block"
     spef, verilog = block / f"5_final.{corner}.spef", block / "5_final.v"
     assert spef.is_file() and verilog.is_file(), "the routed block is missing: run make block first"
-    print(f"checking the {corner} load of stored_0 (three inverter inputs) against the SPEF and Liberty sum")
+    print(f"checking the {corner} load of mode_n (four inverter inputs) against the SPEF and Liberty sum")
 
-    # Add three pin capacitances to the extracted wire
+    # Add four pin capacitances to the extracted wire
     pin = attribute(cell_block(liberty_text(corner), "mvh_inv_x1"), "capacitance")
-    by_hand = spef_net_capacitance(spef, "stored_0") + 3 * pin
+    by_hand = spef_net_capacitance(spef, "mode_n") + 4 * pin
 
     # Read the load that the limits check reports
     script = block / f"crosscheck_{corner}.tcl"
     limits.write_script(script, (ROOT / "lib" / f"mvh_{corner}.lib").resolve(), verilog.resolve(), "housekeeping",
                         (ROOT / "block" / "housekeeping.sdc").resolve(), spef.resolve())
-    reported = limits.parse_report(limits.run_sta(script, spef), str(spef))
-    load = reported[("u_store_0", "Y")][1][0] / limits.PICOFARAD
+    open_cells = limits.read_pending(ROOT / "signoff" / "pending", "housekeeping")
+    reported = limits.parse_report(limits.run_sta(script, spef), str(spef), open_cells)
+    load = reported[("u_mode", "Y")][1][0] / limits.PICOFARAD
     print(f"by hand {by_hand:.5f} pF, OpenSTA {load:.5f} pF")
     assert load == pytest.approx(by_hand, rel=0.05)
 

@@ -17,6 +17,7 @@ TIME_UNITS = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 PICOFARAD = 1e-12
 NANOSECOND = 1e-9
+PENDING_NAME = "limits"
 
 # OpenSTA gives capacitance in farads and slew in seconds, whatever the Liberty units. The annotation
 # report goes through a string so that its lines cannot interleave with the pin lines.
@@ -94,6 +95,7 @@ if {[catch limits_main message]} {
 """
 
 PIN_LINE = re.compile(r"(output|input|open|undriven|other) (\S+) (\S+)(?: (.*))?")
+BLACK_BOX_LINE = re.compile(r"Warning \d+: .*, module (\S+) not found\. Creating black box for (\S+)\.")
 ANNOTATION_LINE = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers\.")
 
 
@@ -167,11 +169,50 @@ def sta_name(key):
     return re.sub(r"\\([\[\]/\\])", r"\1", key)
 
 
-def design_pins(library, verilog, top):
-    """Every signal pin of the netlist as {(instance, pin): (cell, direction, limits)}."""
+def read_pending(path, top):
+    """Cells whose pins the check of block top leaves open, from its TOP:limits:CELL rows of signoff/pending."""
+    path = Path(path)
+    if not path.is_file():
+        raise LimitsError(f"{path}: pending list not found")
+    prefix = f"{top}:{PENDING_NAME}:"
+    cells = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(prefix):
+            continue
+        cell = words[0][len(prefix):]
+        if not cell or len(words) < 2:
+            raise LimitsError(f"{path}: row '{line.strip()}' needs a cell and a reason")
+        cells[cell] = words[1].strip()
+    return cells
+
+
+def design_pins(library, verilog, top, open_cells=()):
+    """Every signal pin of the netlist as {(instance, pin): (cell, direction, limits)}, and the pins left open.
+
+    An instance of a cell in open_cells has no Liberty yet. Its pins, and every pin on a net that
+    reaches one of them, are left open as {(instance, pin): cell}, because their loads and slews
+    depend on pins that the Liberty does not describe.
+    """
     netlist = read_verilog(verilog, top)
-    pins = {}
+    pins, left = {}, {}
+    unknown = {instance.master for instance in netlist.instances.values()} - set(library.cells) - set(open_cells)
+    if unknown:
+        raise LimitsError(f"{verilog}: no cell {', '.join(sorted(unknown))} in {library.path}")
+    stale = sorted(set(open_cells) - {instance.master for instance in netlist.instances.values()})
+    if stale:
+        raise LimitsError(f"{verilog}: no instance of {', '.join(stale)}, which signoff/pending leaves open; "
+                          f"remove the row")
+    reached = {}
     for instance in netlist.instances.values():
+        if instance.master in open_cells:
+            for pin, net in instance.pins.items():
+                left[(sta_name(instance.name), pin)] = instance.master
+                if net is not None:
+                    reached[net] = instance.master
+    for instance in netlist.instances.values():
+        if instance.master in open_cells:
+            continue
         cell_pins = library.cell_pins(instance.master)
         supplies = {group.name for group in library.cells[instance.master].children("pg_pin")}
         for pin in instance.pins:
@@ -179,8 +220,13 @@ def design_pins(library, verilog, top):
                 raise LimitsError(f"{verilog}: instance {instance.name} connects pin {pin}, which cell "
                                   f"{instance.master} does not have in {library.path}")
         for pin, (direction, limits) in cell_pins.items():
-            pins[(sta_name(instance.name), pin)] = (instance.master, direction, limits)
-    return netlist, pins
+            key = (sta_name(instance.name), pin)
+            net = instance.pins.get(pin)
+            if net in reached:
+                left[key] = reached[net]
+            else:
+                pins[key] = (instance.master, direction, limits)
+    return netlist, pins, left
 
 
 def tcl_string(text):
@@ -222,12 +268,21 @@ def figure(text, line, where):
     return value
 
 
-def parse_report(text, where):
-    """Pin figures of the OpenSTA output as {(instance, pin): (kind, values)}; fail on drivers without parasitics."""
+def parse_report(text, where, open_cells=()):
+    """Pin figures of the OpenSTA output as {(instance, pin): (kind, values)}; fail on drivers without parasitics.
+
+    OpenSTA's warning that it makes a black box of an instance is read only for the cells of open_cells,
+    which have no Liberty yet.
+    """
     pins, annotation, counts, section, ended = {}, None, {}, None, None
     for line in text.splitlines():
         if ended is not None:
             raise LimitsError(f"{where}: line '{line}' follows the end of the report")
+        box = BLACK_BOX_LINE.fullmatch(line)
+        if box and section is None:
+            if box.group(1) not in open_cells:
+                raise LimitsError(f"{where}: OpenSTA found no Liberty cell {box.group(1)} for {box.group(2)}")
+            continue
 
         # Read the annotation report
         if line == "limits annotation begin":
@@ -289,8 +344,12 @@ def parse_report(text, where):
     return pins
 
 
-def compare(expected, reported, library, where):
-    """Violations as (pin, what, figure, limit name, limit) in pF or ns, in the order of the design pins."""
+def compare(expected, reported, library, where, left=()):
+    """Violations as (pin, what, figure, limit name, limit) in pF or ns, in the order of the design pins.
+
+    The pins of left are not judged.
+    """
+    reported = {key: value for key, value in reported.items() if key not in left}
     extra = sorted(set(reported) - set(expected))
     if extra:
         names = ", ".join(f"{instance}/{pin}" for instance, pin in extra[:8])
@@ -342,7 +401,7 @@ def extremes(expected, reported):
     return (min(loads) if loads else None, max(loads) if loads else None, max(slews) if slews else None)
 
 
-def check(corner, liberty, verilog, spef, sdc, top):
+def check(corner, liberty, verilog, spef, sdc, top, open_cells=()):
     for path, what in ((liberty, "Liberty"), (verilog, "Verilog netlist"), (spef, "SPEF"), (sdc, "SDC")):
         if not Path(path).is_file():
             raise LimitsError(f"{path}: {what} file not found")
@@ -352,8 +411,12 @@ def check(corner, liberty, verilog, spef, sdc, top):
     if not library.name.endswith(f"_{corner}"):
         raise LimitsError(f"{liberty}: library {library.name} is not of corner {corner}")
     print(f"limits: {corner} read {len(library.cells)} cells from {liberty}")
-    netlist, expected = design_pins(library, verilog, top)
+    netlist, expected, left = design_pins(library, verilog, top, open_cells)
     print(f"limits: {corner} read {len(netlist.instances)} instances with {len(expected)} signal pins from {verilog}")
+    for cell in sorted(set(left.values())):
+        names = sorted(f"{instance}/{pin}" for (instance, pin), owner in left.items() if owner == cell)
+        print(f"limits: {corner} open, {len(names)} pins on the nets of {cell}, which has no Liberty yet "
+              f"({top}:{PENDING_NAME}:{cell} in signoff/pending): {', '.join(names[:6])}{' ...' if len(names) > 6 else ''}")
 
     # Run OpenSTA
     with tempfile.TemporaryDirectory(prefix="limits_") as folder:
@@ -362,9 +425,9 @@ def check(corner, liberty, verilog, spef, sdc, top):
                      *(Path(path).resolve() for path in (sdc, spef)))
         print(f"limits: {corner} running OpenSTA on {spef}")
         text = run_sta(script, spef)
-    reported = parse_report(text, f"OpenSTA on {spef}")
+    reported = parse_report(text, f"OpenSTA on {spef}", open_cells)
     print(f"limits: {corner} every driver has parasitics in {spef}, OpenSTA reports {len(reported)} pins")
-    violations = compare(expected, reported, library, f"OpenSTA on {spef}")
+    violations = compare(expected, reported, library, f"OpenSTA on {spef}", left)
     least, greatest, slowest = extremes(expected, reported)
     if least:
         print(f"limits: {corner} least load {least[0] / PICOFARAD:.5f} pF at {least[1]}, "
@@ -383,11 +446,14 @@ def main(argv=None):
     parser.add_argument("--spef", required=True)
     parser.add_argument("--sdc", required=True)
     parser.add_argument("--top", required=True)
+    parser.add_argument("--pending", default=str(tech.ROOT / "signoff" / "pending"),
+                        help="pending list, whose TOP:limits:CELL rows name the cells left open")
     arguments = parser.parse_args(argv)
     corner = arguments.corner
     try:
+        open_cells = read_pending(arguments.pending, arguments.top)
         violations, count = check(corner, arguments.lib, arguments.verilog, arguments.spef, arguments.sdc,
-                                  arguments.top)
+                                  arguments.top, open_cells)
     except tech.TechError as error:
         print(f"limits: {corner} ERROR {error}")
         return 2

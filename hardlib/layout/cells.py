@@ -80,6 +80,7 @@ class Cell:
         self.layout.dbu = template.dbu
         self.drawing = Drawing(self.layout, self.layout.create_cell(name), layers, self.rules)
         self.pins = {}
+        self.notes = []
         height = template.height
         for layer in template.cover:
             purpose = "boundary" if layer == "prBoundary" else "drawing"
@@ -436,7 +437,13 @@ def lsefls_x1(template, rules, layers):
     return cell
 
 
-ASSEMBLERS = {"mvh_inv_x1": inv_x1, "mvh_lsefls_x1": lsefls_x1, "mvh_tap": tap}
+def dfrbp_dice_x1(template, rules, layers):
+    """DICE flip-flop, rising edge, active-low reset, from the floorplan in hardlib/layout/storage.py."""
+    from hardlib.layout import storage
+    return storage.assemble("mvh_dfrbp_dice_x1", template, rules, layers, ("D", "CLK", "RESET_B", "Q", "Q_N"))
+
+
+ASSEMBLERS = {"mvh_dfrbp_dice_x1": dfrbp_dice_x1, "mvh_inv_x1": inv_x1, "mvh_lsefls_x1": lsefls_x1, "mvh_tap": tap}
 
 
 def build(name, out_dir, template=None, rules=None, layers=None):
@@ -466,6 +473,8 @@ def main(argv=None):
             return 1
         print(f"gds: {name} {cell.width:.2f} x {cell.template.height:.2f} um -> {path} "
               f"({time.monotonic() - start:.1f} s)")
+        for note in cell.notes:
+            print(f"gds: {name} {note}")
     return 0
 
 

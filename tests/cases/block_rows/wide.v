@@ -1,11 +1,12 @@
-// Twenty inverters and a one-site cell between two taps for the tap pitch tests
+// Twenty-four inverters and two one-site cells between taps for the tap pitch tests
 
 module wide (
     input  wire a,
     output wire y
 );
 
-    wire [19:0] chain;
+    wire [23:0] chain;
+    wire spaced;
 
     mvh_inv_x1 u_0 (.A(a), .Y(chain[0]));
     mvh_inv_x1 u_1 (.A(chain[0]), .Y(chain[1]));
@@ -27,6 +28,11 @@ module wide (
     mvh_inv_x1 u_17 (.A(chain[16]), .Y(chain[17]));
     mvh_inv_x1 u_18 (.A(chain[17]), .Y(chain[18]));
     mvh_inv_x1 u_19 (.A(chain[18]), .Y(chain[19]));
-    test_one_site u_spacer (.A(chain[19]), .Y(y));
+    mvh_inv_x1 u_20 (.A(chain[19]), .Y(chain[20]));
+    mvh_inv_x1 u_21 (.A(chain[20]), .Y(chain[21]));
+    mvh_inv_x1 u_22 (.A(chain[21]), .Y(chain[22]));
+    mvh_inv_x1 u_23 (.A(chain[22]), .Y(chain[23]));
+    test_one_site u_spacer (.A(chain[23]), .Y(spaced));
+    test_one_site u_spacer_2 (.A(spaced), .Y(y));
 
 endmodule

@@ -10,13 +10,14 @@ These cells are built now. The areas are the figures `CELL.area_um2` of the `sig
 
 | Cell | Function | Pins | Size (um) | Area (um2) |
 |---|---|---|---|---|
+| mvh_dfrbp_dice_x1 | DICE flip-flop, rising edge, active-low reset | D, CLK, RESET_B, Q, Q_N, VDD, VSS | 35.04 by 5.04 (73 sites) | 176.6 |
 | mvh_inv_x1 | Y = !A | A, Y, VDD, VSS | 1.44 by 5.04 (3 sites) | 7.2576 |
 | mvh_lsefls_x1 | Y = A, with A from 0 to VDDL and Y from 0 to VDD | A, Y, VDD, VSS | 12.00 by 5.04 (25 sites) | 60.48 |
 | mvh_tap | NWell tie to VDD, substrate tie to VSS | VDD, VSS | 0.96 by 5.04 (2 sites) | 4.8384 |
 
-cells/library.toml gives each cell's function, from which the characteriser finds the arcs and the Verilog writer builds the model. mvh_tap is a physical cell. Its Liberty entry has its area and supply pins, is marked dont_use and dont_touch, and has no arc.
+cells/library.toml gives each cell's function, from which the characteriser finds the arcs and the Verilog writer builds the model. The flip-flop is drawn and placed but not characterised yet, so it has no Liberty or Verilog view and is not in cells/library.toml. mvh_tap is a physical cell. Its Liberty entry has its area and supply pins, is marked dont_use and dont_touch, and has no arc.
 
-The cells are tapless. You place mvh_tap every 30 um in each row, which keeps every active area within the 20 um of the *SG13G2 Layout Rules* (section 7.2.2, LU.a and LU.b).
+The cells are tapless. You place mvh_tap at most every 36 um in each row, centre to centre, with a tap on each side of every flip-flop. The ties of mvh_tap span the heights of the cells' Activ, so the farthest active area, in the middle of a flip-flop, lies 17.87 um from a tie, within the 20 um of the *SG13G2 Layout Rules* (section 7.2.2, LU.a and LU.b). No check measures that distance on a block yet (finding V2 of the design review).
 
 ## Level shifter
 
@@ -74,7 +75,7 @@ The planted fault efls_diode_removed (tests/faults/efls_diode_removed.patch) rem
 
 ## DICE flip-flop
 
-mvh_dfrbp_dice_x1 is a rising-edge D flip-flop with an active-low reset, with the pins of the kit's sg13g2_dfrbp_1. It holds its state in two Dual Interlocked Storage Cells, a master and a slave, so a strike on one storage node is restored by the other three. It exists as a schematic, cells/mvh_dfrbp_dice_x1.spice, of 56 sg13_hv devices. It is not drawn yet, so it has no layout, Liberty or Verilog view and is not in the block.
+mvh_dfrbp_dice_x1 is a rising-edge D flip-flop with an active-low reset, with the pins of the kit's sg13g2_dfrbp_1. It holds its state in two Dual Interlocked Storage Cells, a master and a slave, so a strike on one storage node is restored by the other three. Its schematic is cells/mvh_dfrbp_dice_x1.spice, of 56 sg13_hv devices. It is drawn, clean in `signoff run`'s drc, lvs, pex, lef, abutment and original checks, and placed and routed in the block. It is not characterised yet, so it has no Liberty or Verilog view, and signoff/pending holds its logic, liberty and arcs.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -129,6 +130,28 @@ hardlib/study/dice_sanity.py checks the schematic at tt and ss before it is draw
 
 The schematic gives its devices no junction areas, so a struck node swings far past the rails, where an extracted netlist has drain junctions that clamp it. The strike run is a sanity check of the circuit, not the upset bench, which judges the qcrit_dfrbp row on the extracted cell.
 
+### Layout
+
+hardlib/layout/storage.py draws the flip-flop from the floorplan in the same file, and `make gds` prints the figures below with the drawing. Each band holds one line of device stacks, NMOS on the bottom of its band and PMOS on the top of its own. The B half (x3 of each latch and the drivers b) lies left of the data gate and the A half (x1 and the drivers a) right of it. x2's NMOS drain pairs with the A writers and its PMOS drain with the B writers, so x2's NMOS drain lies in the B half and its PMOS drain in the A half, and x4 the other way round.
+
+No sensitive device is wider than 1.0 um, so every NMOS drain lies more than 2.0 um below every PMOS drain (2.2 um at the least), and only drains in one band need to lie apart along the row. The assembler measures every generated pair on its drawn Activ regions, edge to edge, and fails the build when one lies under the specification's 2.0 um. The spacing measurement on the extracted layout, which judges spacing_dfrbp, comes in a later part.
+
+| Kind of pair | Least drawn distance (um) | Pair |
+|---|---|---|
+| Same value | 3.449 | m_x2 with m_x4 |
+| Successor | 5.137 | m_x2's PMOS drain with m_x3's NMOS drain |
+| Writer | 14.320 | m_x4's NMOS drain with rst_b |
+
+Where a PMOS terminal lies straight over an NMOS terminal of its net, a Metal1 strap joins them. hardlib/layout/route.py routes the other connections. Each terminal reaches a horizontal Metal2 track through a vertical Metal1 stub and a Via1. Metal2 runs along the tracks and up the columns, and Metal3 along both, with a Via2 where they cross. The router takes every net as a tree, then routes again the nets that share a place, with a cost on each shared place that grows every round, until no place serves two nets. It is deterministic. Metal2 and Metal3 stay 0.48 um clear of the rails for the block's supply vias, and each pin is a Metal3 run across four columns, which the block reaches from Metal4. The Metal2 tracks lie on the block's Metal3 tracks.
+
+| Figure | mvh_dfrbp_dice_x1 | sg13g2_dfrbp_1 | Area estimate |
+|---|---|---|---|
+| Size (um) | 35.04 by 5.04 (73 sites) | 13.92 by 3.78 | 34.08 by 5.04 (71 sites) |
+| Area (um2) | 176.6 | 52.62 | 171.76 |
+| Ratio to the kit cell | 3.36 | 1.00 | 3.26 |
+
+The project's target is at most 2.5 times the kit cell. The NMOS line alone needs 71 sites, and the PMOS stacks that lie over their NMOS partners add two. Two lines of the narrow latch pull-downs in the NMOS band would shorten the cell, and no sensitive pair is drawn closer to meet the target.
+
 ### Area estimate
 
 hardlib/study/dice_area.py places the schematic's devices in columns along the 5.04 um row, with every sensitive pair at least the specification's 2.0 um apart, and doc/dice_area.md is its report. You run it with `make dice-area`. The run that the report names estimates 71 sites (34.08 um), or 171.76 um2, which is 3.26 times the 52.62 um2 of sg13g2_dfrbp_1 and over the project's target of 2.5 times. No pair needs a gap beyond what the devices take, so the width comes from the 56 devices and not from the spacing.
@@ -180,9 +203,9 @@ make verilog CELL=mvh_inv_x1
 make cell CELL=mvh_inv_x1            # gds, lef and extract of one cell
 ```
 
-CELL, CORNER and BENCH take names from the Makefile's lists CELLS, CORNERS and BENCHES, and unset they mean every one. A name that is not on its list, or an empty value, stops make before any rule runs, with a message that gives the names that exist.
+CELL, CORNER and BENCH take names from the Makefile's lists CELLS, CORNERS and BENCHES, and unset they mean every one. The char and verilog stages take only the cells of the list MODELLED, which leaves out the flip-flop until its characterisation. A name that is not on its list, or an empty value, stops make before any rule runs, with a message that gives the names that exist.
 
-The gds stage reads each cell's schematic with hardlib/schematic.py before it draws the cell. The reader accepts one subcircuit named after the cell, X instances of sg13_hv_nmos or sg13_hv_pmos with four nets and numbers for w, l and ng, and one `*.PININFO` line that gives every port a direction. It refuses any other line and names the file and the line.
+The gds stage reads each cell's schematic with hardlib/schematic.py before it draws the cell. The flip-flop takes about 30 s to draw, most of it in the router, and the other cells less than a second. The reader accepts one subcircuit named after the cell, X instances of sg13_hv_nmos or sg13_hv_pmos with four nets and numbers for w, l and ng, and one `*.PININFO` line that gives every port a direction. It refuses any other line and names the file and the line.
 
 | Output | Written by |
 |---|---|
@@ -325,10 +348,12 @@ The housekeeping block is a real routed block that uses every row cell of the li
 
 ### Design
 
-block/housekeeping.v is a structural netlist of 40 instances. Each of the eight 1.2 V inputs passes an EF-LS level shifter (mvh_lsefls_x1), a store stage and a two-inverter output stage. Later steps replace the store stages with DICE flip-flops and the output pairs with inverters and buffers, so the instances carry those names now. A mode stage and three readback inverters give nets with two, three and four sinks. block/housekeeping.sdc times the ports with one virtual clock.
+block/housekeeping.v is a structural netlist of 40 instances. Each of the eight 1.2 V inputs passes an EF-LS level shifter (mvh_lsefls_x1), is stored in a DICE flip-flop (mvh_dfrbp_dice_x1) with a shared clock and reset, and leaves through a two-inverter output stage. A later step replaces the output pairs with inverters and buffers, so the instances carry those names now. Each flip-flop's Q_N stays open, as its Liberty will allow (finding S4 of the design review). A mode stage and three readback inverters give nets with two, three and four sinks. block/housekeeping.sdc clocks the flip-flops from the port clk with a 10 ns period and times the other ports against it.
 
 | Port | Direction | Width | Drives or is driven by |
 |---|---|---|---|
+| clk | input | 1 | CLK of u_store_0 to u_store_7 |
+| reset_b | input | 1 | RESET_B of u_store_0 to u_store_7 |
 | din | input | 8 | u_shift_0 to u_shift_7 |
 | dout | output | 8 | u_buffer_0 to u_buffer_7 |
 | mode | output | 1 | u_mode_drive, from the mode stage u_mode on the shifted din[7] |
@@ -338,21 +363,22 @@ block/housekeeping.v is a structural netlist of 40 instances. Each of the eight 
 | Instances | Master | Count |
 |---|---|---|
 | netlist, u_shift_0 to u_shift_7 | mvh_lsefls_x1 | 8 |
-| netlist, every other instance | mvh_inv_x1 | 32 |
-| added by the row placement | mvh_tap | 10 |
+| netlist, u_store_0 to u_store_7 | mvh_dfrbp_dice_x1 | 8 |
+| netlist, every other instance | mvh_inv_x1 | 24 |
+| added by the row placement | mvh_tap | 20 |
 
 ### Rows
 
-block/rows.toml lists each row from left to right, with mvh_tap at each end and after each group of a shifter and its three inverters. hardlib/block/rows.py checks the rows and writes their placement for OpenROAD. It refuses rows of unequal width, because the shorter row would leave a gap, a row that does not start and end with a tap, and taps more than 30 um apart (centre to centre). Every netlist instance must be placed exactly once. Rows alternate between R0 and MX from the bottom, so neighbouring rows share a rail.
+block/rows.toml lists each row from left to right, with mvh_tap at each end and on each side of every flip-flop. hardlib/block/rows.py checks the rows and writes their placement for OpenROAD. It refuses rows of unequal width, because the shorter row would leave a gap, a row that does not start and end with a tap, and taps further apart (centre to centre) than the template's pitch of 36 um. Every netlist instance must be placed exactly once. Rows alternate between R0 and MX from the bottom, so neighbouring rows share a rail.
 
 | Item | Value |
 |---|---|
-| Rows | 2, each of 158 sites (75.84 um) |
-| Row content | 4 groups of one mvh_lsefls_x1 and 3 mvh_inv_x1, 4 more mvh_inv_x1 after the second and fourth groups, and 5 mvh_tap |
-| Tap spacing | at most 20.16 um between tap centres |
-| Core | 75.84 um by 10.08 um, 764.47 um2 |
-| Die | 85.44 um by 30.24 um |
-| Utilisation | 100% of the core with the taps, 93.67% without them |
+| Rows | 2, each of 448 sites (215.04 um) |
+| Row content | 4 groups of one mvh_lsefls_x1, one mvh_dfrbp_dice_x1 between two mvh_tap and 2 mvh_inv_x1, 4 more mvh_inv_x1 after the second and fourth groups, and 10 mvh_tap |
+| Tap spacing | at most 36.00 um between tap centres, on either side of a flip-flop |
+| Core | 215.04 um by 10.08 um, 2167.60 um2 |
+| Die | 224.64 um by 30.24 um |
+| Utilisation | 100% of the core with the taps, 95.54% without them |
 
 ### Flow
 
@@ -386,10 +412,10 @@ block/flow/gds.py streams the DEF with the kit's layer map and reads the cells' 
 | Stage | Check | Fails on |
 |---|---|---|
 | kept | `python -m hardlib.block.netlist` | an instance added, removed or given another master, or a pin on another net, against block/housekeeping.v. Taps that the placement adds are left out |
-| limits | `python -m hardlib.block.limits`, at tt and ss | an output load outside its Liberty min_capacitance or max_capacitance, or an input slew past max_transition, by OpenSTA with the routed parasitics |
+| limits | `python -m hardlib.block.limits`, at tt and ss | an output load outside its Liberty min_capacitance or max_capacitance, or an input slew past max_transition, by OpenSTA with the routed parasitics. A cell with a `housekeeping:limits:CELL` row in signoff/pending (`TOP:limits:CELL` for a design TOP) has no Liberty yet, so the check leaves open its pins and every pin on their nets, and prints them. Such a row fails the check when the netlist has no instance of its cell |
 | precheck | `python -m hardlib.block.precheck` | an error of the kit's run_drc.py in precheck mode with antenna rules, after the kit's filler, unless its rule stands in signoff/pending |
 
-The kit's filler fills only inside a seal ring, so the precheck places the block in the kit's seal ring (sealring.py) of 205.44 um, fills it and runs the DRC on that tile. The ring's hole, 132.6 um on a side on Metal1, is 42% of the tile, so the global density rules fail. Each stands in signoff/pending as `housekeeping:precheck:RULE` with its figure, and doc/precheck.md is the report of the run named in its text. A pending row whose rule has no error left fails the precheck, so you remove the row.
+The kit's filler fills only inside a seal ring, so the precheck places the block in the kit's seal ring (sealring.py) of 344.64 um, fills it and runs the DRC on that tile. The ring's hole, 271.8 um on a side on Metal1, is 62% of the tile, so the global densities of Activ and Metal1 to Metal5 stay under their least. Each stands in signoff/pending as `housekeeping:precheck:RULE` with its figure, and doc/precheck.md is the report of the run named in its text. A pending row whose rule has no error left fails the precheck, so you remove the row.
 
 ### Figures
 
@@ -405,7 +431,7 @@ These figures come from the 2-core CI run on commit 9aa56c0 listed under Build t
 | signoff routed | LVS (168 devices) and DRC clean, 5 of 5 items | |
 | Precheck | 797 rules, errors only in the 9 global density rules, 0 from the 31 antenna rules | |
 
-tests/test_crosscheck.py adds the extracted capacitance of the net stored_0 and three Liberty pin capacitances by hand and compares the sum with the load that the limits check reads from OpenSTA, at both corners.
+tests/test_crosscheck.py adds the extracted capacitance of the net mode_n and four Liberty pin capacitances by hand and compares the sum with the load that the limits check reads from OpenSTA, at both corners.
 
 ## Build times
 
@@ -468,7 +494,7 @@ signoff/pending lists every figure that is not met yet and every cell, bench, st
 | tech/ | row template, rule table, layer table, characterisation settings |
 | benches/ | settings of the specification's benches |
 | cells/ | one hand-written schematic per cell, and library.toml with each cell's function |
-| hardlib/layout/ | PCells and cell assemblers |
+| hardlib/layout/ | PCells, cell assemblers, the DICE floorplan and the router for the wires inside a cell |
 | hardlib/char/ | bench writer, ngspice run pool, measurements and characterisation phases |
 | hardlib/views/ | LEF, Liberty and Verilog writers, with the jinja2 templates in templates/ |
 | hardlib/qa/ | the specification's benches, their signoff environment, a SPICE netlist reader, and the DICE single-point rule and pair list |
