@@ -25,7 +25,10 @@ input_kick_efls, which ``spec`` judges at tt and ss. Its third part redraws
 the EF-LS with two diode drops and adds the static bench behind static_efls.
 Step 5 starts with the DICE flip-flop mvh_dfrbp_dice_x1 as a schematic, with
 its single-point rule, its generated sensitive pairs and a strike run on the
-schematic. The last column gives the test or run that covers each finding, or the step of the Order of work that builds it and the
+schematic. Its second part draws the flip-flop with every sensitive pair at
+least 2.0 um apart, routes it inside with the project's track router, and
+places it in the block between taps, through ``drc``, ``lvs``, ``pex``,
+``lef``, ``abutment``, ``original`` and ``routed``. The last column gives the test or run that covers each finding, or the step of the Order of work that builds it and the
 pending rows that stay open until then.
 
 .. list-table::

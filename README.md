@@ -142,7 +142,7 @@ No sensitive device is wider than 1.0 um, so every NMOS drain lies more than 2.0
 | Successor | 5.137 | m_x2's PMOS drain with m_x3's NMOS drain |
 | Writer | 14.320 | m_x4's NMOS drain with rst_b |
 
-Where a PMOS terminal lies straight over an NMOS terminal of its net, a Metal1 strap joins them. hardlib/layout/route.py routes the other connections. Each terminal reaches a horizontal Metal2 track through a vertical Metal1 stub and a Via1. Metal2 runs along the tracks and up the columns, and Metal3 along both, with a Via2 where they cross. The router takes every net as a tree, then routes again the nets that share a place, with a cost on each shared place that grows every round, until no place serves two nets. It is deterministic. Metal2 and Metal3 stay 0.48 um clear of the rails for the block's supply vias, and each pin is a Metal3 run across four columns, which the block reaches from Metal4. The Metal2 tracks lie on the block's Metal3 tracks.
+Where a PMOS terminal lies straight over an NMOS terminal of its net, a Metal1 strap joins them. hardlib/layout/route.py routes the other connections. Each terminal reaches a horizontal Metal2 track through a vertical Metal1 stub and a Via1. Metal2 runs along the tracks and up the columns, and Metal3 along both, with a Via2 where they cross. The router takes every net as a tree, then routes again the nets that share a place, with a cost on each shared place that grows every round, until no place serves two nets. Three builds under different Python hash seeds gave the same geometry, by KLayout's layout comparison. Metal2 and Metal3 stay 0.48 um clear of the rails for the block's supply vias, and each pin is a Metal3 run across four columns, which the block reaches from Metal4. The Metal2 tracks lie on the block's Metal3 tracks.
 
 | Figure | mvh_dfrbp_dice_x1 | sg13g2_dfrbp_1 | Area estimate |
 |---|---|---|---|
@@ -419,40 +419,40 @@ The kit's filler fills only inside a seal ring, so the precheck places the block
 
 ### Figures
 
-These figures come from the 2-core CI run on commit 9aa56c0 listed under Build times.
+These figures come from the 2-core CI run on commit 1d31a2b listed under Build times. The limits check leaves open the 52 pins on the nets of the flip-flops, which have no Liberty yet, and judges the other 44.
 
 | Figure | tt | ss |
 |---|---|---|
 | Violations left by the detailed router | 0 | |
-| Routed wire, vias | 427 um (158 um on Metal2, 269 um on Metal3), 104 vias | |
-| Least output load | 5.99 fF at u_drive_0/Y (min_capacitance 5.87 fF) | 5.76 fF (min_capacitance 5.62 fF) |
-| Greatest output load | 29.41 fF at u_mode/Y | 29.15 fF |
-| Greatest input slew | 0.290 ns at u_mode_drive/A | 0.451 ns |
-| signoff routed | LVS (168 devices) and DRC clean, 5 of 5 items | |
-| Precheck | 797 rules, errors only in the 9 global density rules, 0 from the 31 antenna rules | |
+| Routed wire, vias | 1295 um (268 um on Metal2, 934 um on Metal3, 93 um on Metal4), 173 vias | |
+| Least output load | 5.99 fF at u_drive_3/Y (min_capacitance 5.87 fF) | 5.76 fF (min_capacitance 5.62 fF) |
+| Greatest output load | 43.46 fF at u_mode/Y | 44.93 fF |
+| Greatest input slew | 0.417 ns at u_mode_drive/A | 0.676 ns |
+| signoff routed | LVS (600 devices) and DRC clean, 6 of 6 items | |
+| Precheck | 794 rules, errors only in the 6 global density rules of Activ and Metal1 to Metal5, 0 from the 31 antenna rules | |
 
 tests/test_crosscheck.py adds the extracted capacitance of the net mode_n and four Liberty pin capacitances by hand and compares the sum with the load that the limits check reads from OpenSTA, at both corners.
 
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit 9aa56c0 with an empty HOME, side by side on the 8-core development machine. One was limited to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both exited 0 and ended with `SIGNOFF OPEN`, and both gave the same figures with 1110 tests passed. `signoff run` includes the four benches of the specification at both corners and the two fault runs of efls_diode_removed. The sizing study (`make study`), the comparison with sg13g2_LevelUp and the DICE flip-flop's strike run and area estimate are not part of CI.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit 1d31a2b with an empty HOME, side by side on the 8-core development machine. One was limited to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both exited 0 and ended with `SIGNOFF OPEN`, and both gave the same figures with 1145 tests passed. `signoff run` includes the four benches of the specification at both corners and the two fault runs of efls_diode_removed. The sizing study (`make study`), the comparison with sg13g2_LevelUp and the DICE flip-flop's strike run and area estimate are not part of CI.
 
 | Stage | 6 cores (s) | 2 cores (s) |
 |---|---|---|
-| packages | 0.9 | 1.0 |
-| gds | 0.8 | 0.7 |
-| lef | 1.0 | 0.7 |
-| extract | 2.5 | 2.4 |
-| char | 29.9 | 38.9 |
-| lib | 0.5 | 0.5 |
-| verilog | 0.7 | 0.7 |
-| block | 2.3 | 2.2 |
-| test | 79.2 | 80.7 |
-| kept | 0.1 | 0.1 |
-| limits | 0.8 | 0.7 |
-| precheck | 27.7 | 68.6 |
-| signoff | 23.8 | 61.0 |
-| whole .ci/run | 170 | 258 |
+| packages | 1.0 | 1.1 |
+| gds | 24.3 | 27.3 |
+| lef | 2.1 | 1.8 |
+| extract | 8.4 | 7.9 |
+| char | 79.1 | 105.1 |
+| lib | 1.3 | 1.0 |
+| verilog | 1.8 | 1.2 |
+| block | 47.2 | 49.5 |
+| test | 211.2 | 224.0 |
+| kept | 0.2 | 0.2 |
+| limits | 1.4 | 1.7 |
+| precheck | 76.1 | 145.1 |
+| signoff | 64.5 | 128.0 |
+| whole .ci/run | 519 | 694 |
 
 Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` with `taskset -c 0,1` in the 2-core clone of 9aa56c0 after its CI run, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time. The static bench runs one operating point.
 
@@ -463,9 +463,9 @@ Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` with `task
 | input_kick | 1.7 | 2.0 |
 | static | 0.8 | 0.6 |
 
-The tests of the sizing study, of the comparison with sg13g2_LevelUp and of the DICE strike run each run their decks once, and the characteriser's tests start every edge from the DC state. pytest runs one test at a time, so the test stage takes about as long on six cores as on two.
+The tests of the sizing study, of the comparison with sg13g2_LevelUp and of the DICE strike run each run their decks once, and the characteriser's tests start every edge from the DC state. The tests of the cell assemblers draw the flip-flop twice, once with the template and once with moved well edges, and the router takes most of that time. pytest runs one test at a time, so the test stage takes about as long on six cores as on two. The gds stage is the flip-flop's router, and the block stage is mostly OpenROAD's detailed router, which needs more iterations around the flip-flops' pins.
 
-The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables. It takes most of the block's share, 68.6 s on two cores, and the block's place and route takes about 2 s.
+The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables, on a tile of 344.64 um that grows with the block. It took 145.1 s on two cores.
 
 In the two runs on commit df8cc0d, characterisation of the two cells took about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in those runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
 
@@ -481,7 +481,7 @@ The thirteen cells of the plan are projected from these costs. A deck of five 48
 | pins, library figures and max_capacitance of every cell | | | 300 |
 | total | 12 | 6 | about 3,600 |
 
-That is about 30 minutes on two cores, over the 25 minutes that the plan allows for characterisation. The projection predates the two-drop EF-LS, whose 30 ns settling time makes the shifters' line low. It also scales the ngspice times of those earlier runs, and the char stage of the same three cells with the same code took 38.9 s on two cores on 9aa56c0 against 80.6 s on 73ddd70, so the projection may be high by as much as half. The constraint tables of the flip-flop carry most of it, so the first levers are fewer bisection steps and a 2 by 2 or 3 by 2 constraint grid where the arcs check still passes.
+That is about 30 minutes on two cores, over the 25 minutes that the plan allows for characterisation. The projection predates the two-drop EF-LS, whose 30 ns settling time makes the shifters' line low. It also scales the ngspice times of those earlier runs, and the char stage of the same three cells with the same code took 38.9 s on two cores on 9aa56c0, 80.6 s on 73ddd70 and 105.1 s on 1d31a2b, so the projection is uncertain by a factor of two either way. The constraint tables of the flip-flop carry most of it, so the first levers are fewer bisection steps and a 2 by 2 or 3 by 2 constraint grid where the arcs check still passes.
 
 ## Open items
 
