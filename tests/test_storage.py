@@ -106,3 +106,76 @@ def test_device_in_no_stack_fails():
     floorplan["nmos"] = tuple(stack for stack in floorplan["nmos"] if "MNB1" not in stack)
     with pytest.raises(RuleError, match="MNB1 are in no stack"):
         placed(floorplan)
+
+
+def test_bands_keep_sensitive_drains_apart_across():
+    print("checking that every sensitive NMOS drain lies at least 2.2 um below every sensitive PMOS drain")
+    row = Row(TEMPLATE, RULES)
+    sensitive = {net for pair in dice.read(tech.ROOT / "cells" / f"{NAME}.spice", NAME).pairs
+                 for net in (pair.first.net, pair.second.net)}
+    found = [region for region in placed() if region.net in sensitive]
+    top = max(region.box[3] for region in found if region.kind == "nmos")
+    bottom = min(region.box[1] for region in found if region.kind == "pmos")
+
+    # By hand, a 1.0 um NMOS on the band's floor and a 1.0 um PMOS under its ceiling
+    by_hand = (row.pmos_high - 1.0) - (row.nmos_low + 1.0)
+    print(f"  highest NMOS drain top {top} um, lowest PMOS drain bottom {bottom} um, by hand {by_hand:.2f} um")
+    assert by_hand == pytest.approx(2.2)
+    assert bottom - top == pytest.approx(by_hand)
+
+
+def test_strap_joins_terminals_one_over_the_other():
+    print("checking that a strap joins an NMOS and a PMOS terminal of one net straight over each other")
+    lower = storage.Terminal("a", 1.0, 0.5, 0.9, "n")
+    upper = storage.Terminal("a", 1.0, 3.8, 4.5, "p")
+    other = storage.Terminal("b", 2.0, 0.5, 0.9, "n")
+    drawn = []
+
+    class Drawing:
+        def box(self, layer, *box):
+            drawn.append((layer, box))
+
+    fixed = []
+    joined = storage.strap({"a": [lower, upper], "b": [other]}, fixed, Drawing(), RULES)
+    assert joined["a"] == [storage.Terminal("a", 1.0, 0.5, 4.5, "n")]
+    assert drawn == [("Metal1.drawing", (0.92, 0.5, 1.08, 4.5))]
+    assert fixed == [("a", (0.92, 0.5, 1.08, 4.5), False)]
+
+
+def test_strap_refused_beside_another_net():
+    print("checking that no strap is drawn where it would pass within M1.b of another net's Metal1")
+    lower = storage.Terminal("a", 1.0, 0.5, 0.9, "n")
+    upper = storage.Terminal("a", 1.0, 3.8, 4.5, "p")
+    fixed = [("b", (1.2, 2.0, 1.4, 2.3), False)]
+
+    class Drawing:
+        def box(self, layer, *box):
+            raise AssertionError("no strap may be drawn")
+
+    joined = storage.strap({"a": [lower, upper]}, fixed, Drawing(), RULES)
+    assert joined["a"] == [lower, upper]
+
+
+class Routed(Exception):
+    """Raised in place of routing, once the assembler has passed its spacing check."""
+
+
+@pytest.mark.parametrize("margin, passes", [(0.005, False), (-0.005, True)])
+def test_spacing_check_just_past_and_inside(monkeypatch, margin, passes):
+    least = min(value for value, _ in measured(placed()))
+    limit = round(least + margin, 3)
+    print(f"checking the assembler with a spacing limit of {limit} um against the least drawn pair of {least:.3f} um")
+    monkeypatch.setattr(storage, "SPACING_UM", limit)
+
+    def stop(*arguments, **keywords):
+        raise Routed()
+
+    monkeypatch.setattr(storage.Router, "route", stop)
+    monkeypatch.setattr(storage, "PLANS", {})
+    layers = tech.load_layers()
+    if passes:
+        with pytest.raises(Routed):
+            storage.assemble(NAME, TEMPLATE, RULES, layers, ("D", "CLK", "RESET_B", "Q", "Q_N"))
+    else:
+        with pytest.raises(RuleError, match=f"under {limit} um"):
+            storage.assemble(NAME, TEMPLATE, RULES, layers, ("D", "CLK", "RESET_B", "Q", "Q_N"))
