@@ -273,6 +273,7 @@ def test_stale_row_fails(tmp_path, capsys):
 @pytest.mark.parametrize("rows, message", [
     (["chain:limits:mvh_mystery"], "needs a cell and a reason"),
     (["chain:limits: it has no Liberty yet"], "needs a cell and a reason"),
+    (["chain:limits:mvh_mystery it has no Liberty yet", "chain:limits:mvh_mystery again"], "mvh_mystery has two rows"),
 ])
 def test_garbled_row_fails(tmp_path, capsys, rows, message):
     print(f"checking that the pending rows {rows} exit 2")

@@ -35,10 +35,10 @@ def test_every_pair_at_least_the_spacing_apart():
     print("checking that every generated sensitive pair of the flip-flop's floorplan lies 2.0 um apart or more")
     result = measured(placed())
     assert len(result) == 70
-    least = storage.least_by_kind(result)
+    least = dice.least_by_kind(result)
     for kind, (value, pair) in sorted(least.items()):
         print(f"  least {kind} pair: {value:.3f} um, {pair.first} with {pair.second}")
-    assert set(least) == {"same-value", "successor", "writer"}
+    assert set(least) == {"same value", "PMOS drain with the successor's NMOS drain", "writer"}
     assert min(value for value, _ in result) >= storage.SPACING_UM
 
 

@@ -10,6 +10,7 @@ import tempfile
 from pathlib import Path
 
 from hardlib import tech
+from hardlib.block import pending
 from hardlib.block.netlist import read_verilog
 from hardlib.views.liberty import read_liberty
 
@@ -171,20 +172,7 @@ def sta_name(key):
 
 def read_pending(path, top):
     """Cells whose pins the check of block top leaves open, from its TOP:limits:CELL rows of signoff/pending."""
-    path = Path(path)
-    if not path.is_file():
-        raise LimitsError(f"{path}: pending list not found")
-    prefix = f"{top}:{PENDING_NAME}:"
-    cells = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if not words or not words[0].startswith(prefix):
-            continue
-        cell = words[0][len(prefix):]
-        if not cell or len(words) < 2:
-            raise LimitsError(f"{path}: row '{line.strip()}' needs a cell and a reason")
-        cells[cell] = words[1].strip()
-    return cells
+    return pending.read_rows(path, f"{top}:{PENDING_NAME}", "limits", "cell", LimitsError)
 
 
 def design_pins(library, verilog, top, open_cells=()):

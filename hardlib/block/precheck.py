@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from hardlib import tech
+from hardlib.block import pending
 from hardlib.source import read_source
 
 KIT = "ihp-sg13g2"
@@ -156,21 +157,7 @@ def read_density(path):
 
 def read_pending(path):
     """Rules of the precheck that signoff/pending lists, with their reasons."""
-    path = Path(path)
-    if not path.is_file():
-        raise PrecheckError(f"{path}: pending list not found")
-    rules = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if not words or not words[0].startswith(PENDING_NAME + ":"):
-            continue
-        rule = words[0][len(PENDING_NAME) + 1:]
-        if not rule or len(words) < 2:
-            raise PrecheckError(f"{path}: precheck row '{line.strip()}' needs a rule and a reason")
-        if rule in rules:
-            raise PrecheckError(f"{path}: precheck rule {rule} has two rows")
-        rules[rule] = words[1].strip()
-    return rules
+    return pending.read_rows(path, PENDING_NAME, "precheck", "rule", PrecheckError)
 
 
 def judge(counts, listed):

@@ -56,7 +56,7 @@ class Route:
     stubs: list
     metal2: dict
     vias: list
-    metal3: dict
+    metal3: list
     jumps: list
     rises: list
     boxes: dict = None
@@ -106,7 +106,7 @@ class Router:
         self.dbu = dbu
         self.end = {"Metal2": round(rules["V1.a"] / 2 + rules["Mn.c1"], 6),
                     "Metal3": round(rules["Vn.a"] / 2 + rules["Mn.c1"], 6)}
-        self.half = max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"]) / 2
+        self.half = wire_half(rules)
 
     def snap(self, value, up):
         grid = self.rules["grid"]
@@ -155,6 +155,7 @@ class Router:
                         near[first].append((first, second))
                         near[second].append((first, second))
         grow = self.rules["M1.b"] / 2
+        landing = self.end["Metal2"] + self.rules["Mn.b"] / 2
         found = {}
         for key in keys:
             net, index = key
@@ -163,7 +164,6 @@ class Router:
                 box = self.stub(terminal, y)
                 if box[0] < self.rules["M1.b"] / 2 or box[2] > self.width - self.rules["M1.b"] / 2:
                     continue
-                landing = self.end["Metal2"] + self.rules["Mn.b"] / 2
                 if terminal.x < landing or terminal.x > self.width - landing:
                     continue
                 if self.clear(net, box):
@@ -220,26 +220,26 @@ class Router:
             ordered = sorted(found)
             for left, right in zip(ordered, ordered[1:]):
                 link(("Metal2", track, left), ("Metal2", track, right), right - left,
-                     set(self.metal2_places(track, left, right)))
+                     self.metal2_places(track, left, right))
         for column, x in enumerate(self.columns):
             for track, y in enumerate(self.tracks):
                 link(("Metal2", track, x), ("Metal3", column, track), VIA2_COST,
-                     set(self.metal2_places(track, x, x) | self.metal3_places((column, track), (column, track))))
+                     self.metal2_places(track, x, x) | self.metal3_places((column, track), (column, track)))
                 if track + 1 < len(self.tracks):
                     link(("Metal3", column, track), ("Metal3", column, track + 1), self.tracks[track + 1] - y,
-                         set(self.metal3_places((column, track), (column, track + 1))))
+                         self.metal3_places((column, track), (column, track + 1)))
                     link(("Metal2", track, x), ("Metal2", track + 1, x), self.tracks[track + 1] - y,
-                         set({("Metal2 column", column, slot) for slot in range(2 * track, 2 * track + 3)}
-                                   | self.metal2_places(track, x, x) | self.metal2_places(track + 1, x, x)))
+                         {("Metal2 column", column, slot) for slot in range(2 * track, 2 * track + 3)}
+                         | self.metal2_places(track, x, x) | self.metal2_places(track + 1, x, x))
                 if column + 1 < len(self.columns):
                     link(("Metal3", column, track), ("Metal3", column + 1, track), self.columns[column + 1] - x,
-                         set(self.metal3_places((column, track), (column + 1, track))))
+                         self.metal3_places((column, track), (column + 1, track)))
         for (net, index), reached in access.items():
             terminal = nets[net][index]
             for track, box, places in reached:
                 link(("Terminal", net, index), ("Metal2", track, terminal.x), (box[3] - box[1]) + VIA1_COST,
                      self.metal2_places(track, terminal.x, terminal.x) | places)
-        return edges, access
+        return edges
 
     def route(self, nets, pins=(), passes=300):
         """{net: Route} for every net of {net: [Terminal]}, in at most passes rounds of routing.
@@ -250,7 +250,7 @@ class Router:
         for net, terminals in nets.items():
             if not terminals or (len(terminals) < 2 and net not in pins):
                 raise RuleError(f"net {net} has {len(terminals)} terminal, nothing to join")
-        edges, access = self.build_graph(nets)
+        edges = self.build_graph(nets)
         for net in pins:
             for track in range(len(self.tracks)):
                 for column in range(len(self.columns) - PIN_SPAN):
@@ -293,7 +293,7 @@ class Router:
                 if not short:
                     return Plan(routes, number)
 
-                # Make room around Metal2 pieces that cannot reach Mn.d or a pin's length
+                # Make room around Metal2 pieces that cannot reach Mn.d
                 shared = set()
                 for track, low, high in short:
                     shared |= self.metal2_places(track, low, high)
@@ -378,7 +378,7 @@ class Router:
 
     def wires(self, net, terminals, used_edges):
         """Wires of a routed tree, before the Metal2 pieces are lengthened."""
-        metal2, metal3, stubs, vias, jumps, rises = {}, {}, [], [], [], []
+        metal2, metal3, stubs, vias, jumps, rises = {}, [], [], [], [], []
         pin = None
         for first, second in used_edges:
             kinds = {first[0], second[0]}
@@ -386,7 +386,7 @@ class Router:
                 start = first if first[0] == "Metal3" else second
                 ends = ((self.columns[start[1]], self.tracks[start[2]]),
                         (self.columns[start[1] + PIN_SPAN], self.tracks[start[2]]))
-                metal3.setdefault("runs", []).append(ends)
+                metal3.append(ends)
                 pin = ends
                 continue
             if kinds == {"Metal2"} and first[1] != second[1]:
@@ -397,7 +397,7 @@ class Router:
             elif kinds == {"Metal2"}:
                 metal2.setdefault(first[1], []).append((min(first[2], second[2]), max(first[2], second[2])))
             elif kinds == {"Metal3"}:
-                metal3.setdefault("runs", []).append(tuple(sorted(
+                metal3.append(tuple(sorted(
                     ((self.columns[first[1]], self.tracks[first[2]]), (self.columns[second[1]], self.tracks[second[2]])))))
             elif kinds == {"Metal2", "Metal3"}:
                 low, high = (first, second) if first[0] == "Metal2" else (second, first)
@@ -405,7 +405,7 @@ class Router:
                 jumps.append((self.columns[high[1]], y))
                 metal2.setdefault(low[1], []).append((low[2], low[2]))
                 point = (self.columns[high[1]], y)
-                metal3.setdefault("runs", []).append((point, point))
+                metal3.append((point, point))
             else:
                 term, wire = (first, second) if first[0] == "Terminal" else (second, first)
                 terminal = terminals[term[2]]
@@ -413,7 +413,12 @@ class Router:
                 stubs.append(self.stub(terminal, self.tracks[track]))
                 vias.append((terminal.x, self.tracks[track]))
                 metal2.setdefault(track, []).append((terminal.x, terminal.x))
-        return Route(net, stubs, merge(metal2), vias, metal3.get("runs", []), jumps, rises, pin=pin)
+        return Route(net, stubs, merge(metal2), vias, metal3, jumps, rises, pin=pin)
+
+
+def wire_half(rules):
+    """Half the width of a Metal2 or Metal3 wire that holds a via with its side enclosure."""
+    return max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"]) / 2
 
 
 def merge(runs):

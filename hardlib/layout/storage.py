@@ -4,12 +4,12 @@ import dataclasses
 
 from hardlib.layout.cells import Cell, Row
 from hardlib.layout.pcells import GateContact, MosStack, RuleError, snap_up
-from hardlib.layout.route import Router, Terminal, boxes_region, distance
+from hardlib.layout.route import Router, Terminal, boxes_region, distance, wire_half
 from hardlib.qa import dice
 from hardlib import schematic
 
 SUPPLIES = {"nmos": "VSS", "pmos": "VDD"}
-SPACING_UM = 2.0
+SPACING_UM = dice.SPACING_UM
 
 # Routing plans already found in this process, so that one cell drawn again is not routed again
 PLANS = {}
@@ -186,25 +186,6 @@ def pair_distances(analysis, found):
     return result
 
 
-def pair_kind(pair):
-    """The kind of a sensitive pair: same value, successor, or writer."""
-    if pair.reason == "same value":
-        return "same-value"
-    if pair.reason.startswith("PMOS drain"):
-        return "successor"
-    return "writer"
-
-
-def least_by_kind(measured):
-    """{kind: (distance, pair)} of the least distance of each kind of pair."""
-    least = {}
-    for distance_um, pair in measured:
-        kind = pair_kind(pair)
-        if kind not in least or distance_um < least[kind][0]:
-            least[kind] = (distance_um, pair)
-    return least
-
-
 def series_nets(bands, devices, ports):
     """Nets that only join two devices of one stack, which need no contact."""
     count = {}
@@ -281,13 +262,13 @@ def assemble(name, template, rules, layers, pins):
         if distance_um < SPACING_UM - 1e-9:
             raise RuleError(f"{name}: {pair.first} and {pair.second} lie {distance_um:.3f} um apart, "
                             f"under {SPACING_UM} um ({pair.reason})")
-    for kind, (distance_um, pair) in sorted(least_by_kind(measured).items()):
-        cell.notes.append(f"least drawn Activ distance of {kind} pairs {distance_um:.3f} um "
+    for kind, (distance_um, pair) in sorted(dice.least_by_kind(measured).items()):
+        cell.notes.append(f"least drawn Activ distance {distance_um:.3f} um of the pairs of kind '{kind}' "
                           f"({pair.first} with {pair.second})")
 
     # Route every net over the cell, clear of the power vias that the block drops on the rails
     pitch = template.metal1_pitch
-    edge = template.rail_width / 2 + rules["Mn.e"] + router_half(rules)
+    edge = template.rail_width / 2 + rules["Mn.e"] + wire_half(rules)
     tracks = [round(step * pitch, 6) for step in range(1, int(round(template.height / pitch)))
               if edge - 1e-9 <= step * pitch <= template.height - edge + 1e-9]
     site = template.site_width
@@ -301,12 +282,6 @@ def assemble(name, template, rules, layers, pins):
         PLANS[key] = router.route(terminals, pins=pins)
     draw_routes(cell, router, PLANS[key], pins, rules)
     return cell
-
-
-
-def router_half(rules):
-    """Half the height of a Metal2 wire that holds a Via1."""
-    return max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"]) / 2
 
 
 def close_gaps(boxes, space):
@@ -334,7 +309,7 @@ def lone_vias(vias, pitch):
 def draw_routes(cell, router, plan, pins, rules):
     """Draw the routed nets, with each pin's label on its Metal3 run."""
     drawing = cell.drawing
-    half = router_half(rules)
+    half = wire_half(rules)
     end3 = router.end["Metal3"]
     for net, route in sorted(plan.routes.items()):
         for box in route.stubs + close_gaps(route.stubs, rules["M1.b"]):

@@ -11,6 +11,9 @@ from hardlib.qa import QaError
 from hardlib.qa import netlist
 
 RAILS = ("VDD", "VSS", "VDDL")
+
+# Least distance between the drains of a sensitive pair, by the specification's spacing rows
+SPACING_UM = 2.0
 NODE = re.compile(r"(?:([A-Za-z]\w*)_)?x([1-4])", re.I)
 MOS = re.compile(r"sg13_(?:hv|lv)_(nmos|pmos)", re.I)
 
@@ -260,6 +263,21 @@ def sensitive_pairs(latches, writers):
                 for other in second_writers:
                     add(Drains(net), Drains(other), latch.name, f"{net} writes {first.net}, {other} writes {second.net}")
     return tuple(found[key] for key in sorted(found, key=lambda key: (found[key].latches, str(key[0]), str(key[1]))))
+
+
+def pair_kind(pair):
+    """The kind of a pair: its reason for the same-value and successor pairs, and writer for the rest."""
+    return "writer" if "writes" in pair.reason else pair.reason
+
+
+def least_by_kind(measured):
+    """{kind: (distance, pair)} of the least distance of each kind, from [(distance, pair)] in pair order."""
+    least = {}
+    for value, pair in measured:
+        kind = pair_kind(pair)
+        if kind not in least or value < least[kind][0]:
+            least[kind] = (value, pair)
+    return least
 
 
 def analyse(subckt):

@@ -10,6 +10,7 @@ from pathlib import Path
 from hardlib import tech
 from hardlib.layout.cells import Row
 from hardlib.layout.pcells import MosStack
+from hardlib.layout.route import distance
 from hardlib.qa import QaError, dice
 from hardlib.source import SourceError, read_source
 from hardlib.views.lef import LefError, read_size
@@ -19,7 +20,7 @@ KIT = "ihp-sg13g2"
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_CELL = "sg13g2_dfrbp_1"
 REPORT = Path("doc/dice_area.md")
-SPACING_UM = 2.0
+SPACING_UM = dice.SPACING_UM
 TARGET_RATIO = 2.5
 
 # Device groups of each cell from left to right. Each group is the devices whose channel joins one of its
@@ -165,12 +166,6 @@ def regions(group, drains):
             if drains.net in member.nets and drains.kind in ("any", member.kind)]
 
 
-def distance(first, second):
-    dx = max(0.0, first[0] - second[2], second[0] - first[2])
-    dy = max(0.0, first[1] - second[3], second[1] - first[3])
-    return math.hypot(dx, dy)
-
-
 def shift_needed(box, earlier, spacing):
     """How far a box must move right to lie spacing from a box on its left."""
     dy = max(0.0, box[1] - earlier[3], earlier[1] - box[3])
@@ -217,16 +212,14 @@ def estimate(analysis, floorplan, template, rules, spacing=SPACING_UM):
 
 def least_distances(analysis, groups):
     """(reason kind, least distance, pair) of each kind of pair, from the placed boxes."""
-    least = {}
+    measured = []
     for pair in analysis.pairs:
-        kind = "writer" if "writes" in pair.reason else pair.reason
         boxes = [(first, second) for group in groups for first in regions(group, pair.first)
                  for other in groups for second in regions(other, pair.second)]
         if not boxes:
             raise AreaError(f"no drains of {pair.first} or {pair.second} are placed")
-        value = min(distance(first, second) for first, second in boxes)
-        if kind not in least or value < least[kind][0]:
-            least[kind] = (value, pair)
+        measured.append((min(distance(first, second) for first, second in boxes), pair))
+    least = dice.least_by_kind(measured)
     return tuple((kind, round(value, 3), pair) for kind, (value, pair) in sorted(least.items()))
 
 
