@@ -140,7 +140,7 @@ block: gds lef lib
 
 # Check that the routed block keeps the netlist and the Liberty load and slew limits
 block-check: block | $(REQUIREMENTS)
-	@$(STAGE) kept $(PYTHON) -m hardlib.block.netlist --verilog block/$(BLOCK).v --top $(BLOCK) --def $(BLOCK_DIR)/5_final.def
+	@$(STAGE) kept $(PYTHON) -m hardlib.block.netlist --verilog block/$(BLOCK).v --top $(BLOCK) --odb $(BLOCK_DIR)/5_final.odb
 	@$(STAGE) limits $(MAKE) --no-print-directory $(CORNERS:%=block-limits-%)
 
 block-limits-%: | $(REQUIREMENTS)

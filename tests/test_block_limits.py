@@ -1,5 +1,6 @@
 """Tests of the load and slew limit check."""
 
+import math
 import os
 import re
 import subprocess
@@ -307,7 +308,7 @@ def report(pin_lines, count=None):
     return "\n".join(lines + [f"limits end {len(pin_lines) if count is None else count}"]) + "\n"
 
 
-PIN_LINES = ["output u_first Y 1.5e-14 5.87e-15 9.13e-15", "input u_first A 2.0e-10"]
+PIN_LINES = ["output u_first Y 1.5e-14 5.87e-15 9.13e-15 1.2e-10 0.9e-10", "input u_first A 2.0e-10 1.8e-10"]
 
 
 @pytest.fixture
@@ -375,7 +376,7 @@ def test_undriven_input_fails(expected):
 def test_open_output_is_under_min_capacitance(expected):
     print("checking an unconnected output counts as a zero load under min_capacitance")
     library, pins = expected
-    reported = limits.parse_report(report(["open u_first Y output", PIN_LINES[1]]), "case")
+    reported = limits.parse_report(report(["open u_first Y output 5.0e-11 4.0e-11", PIN_LINES[1]]), "case")
     found = limits.compare(pins, reported, library, "case")
     assert [(pin, name, value) for pin, _, value, name, _ in found] == [("u_first/Y", "min_capacitance", 0.0)]
 
@@ -383,8 +384,9 @@ def test_open_output_is_under_min_capacitance(expected):
 @pytest.mark.parametrize("load, violated", [(0.01e-12, False), (0.0099e-12, True)])
 def test_load_at_min_capacitance(load, violated):
     print(f"checking a load of {load} F against a min_capacitance of 0.01e-12 F {'fails' if violated else 'passes'}")
-    expected = {("u1", "Y"): ("mvh_inv_x1", "output", {"min_capacitance": 0.01e-12, "max_capacitance": 0.1e-12})}
-    found = limits.compare(expected, {("u1", "Y"): ("output", [load, 0.0, 0.0])}, None, "case")
+    expected = {("u1", "Y"): ("mvh_inv_x1", "output", {"min_capacitance": 0.01e-12, "max_capacitance": 0.1e-12,
+                                                       "max_transition": 1.2e-9})}
+    found = limits.compare(expected, {("u1", "Y"): ("output", [load, 0.0, load, 1e-10, 1e-10])}, None, "case")
     assert found == ([("u1/Y", "load", load / 1e-12, "min_capacitance", 0.01)] if violated else [])
 
 
@@ -438,3 +440,409 @@ def test_extremes_of_an_open_output():
     reported = {("u1", "Y"): ("open", ["output"]), ("u2", "Y"): ("output", [0.01e-12, 0.0, 0.0])}
     least, greatest, slowest = limits.extremes(expected, reported)
     assert least == (0.0, "u1/Y") and greatest == (0.01e-12, "u2/Y") and slowest is None
+
+
+# Slews of outputs, loads and ports
+
+def liberty_with(tmp_path, corner, pins=None, library=None):
+    """The corner's Liberty with attributes of mvh_inv_x1's pins, {pin: {name: value}}, and of the library,
+    {name: value}, in the Liberty's units."""
+    text = LIBRARIES[corner].read_text()
+    cell = text.index("cell (mvh_inv_x1)")
+    for pin, attributes in (pins or {}).items():
+        start = text.index(f"pin ({pin}) {{", cell) + len(f"pin ({pin}) {{")
+        end = min(text.index("{", start), text.index("}", start))
+        for name, value in attributes.items():
+            match = re.compile(rf"\n\s*{name} : [^;]+;").search(text, start, end)
+            line = f"\n      {name} : {value:.6g};"
+            if match:
+                text = text[:match.start()] + line + text[match.end():]
+            else:
+                direction = text.index("\n", text.index("direction :", start))
+                text = text[:direction] + line + text[direction:]
+            end = min(text.index("{", start), text.index("}", start))
+    for name, value in (library or {}).items():
+        text, count = re.subn(rf"(\n  {name} : )[^;]+;", rf"\g<1>{value:.6g};", text, count=1)
+        assert count == 1, f"the library has no {name}"
+    path = tmp_path / f"mvh_{corner}.lib"
+    path.write_text(text)
+    return path
+
+
+def spef_with_resistance(resistance):
+    """The case SPEF with each resistor of some nets set, as {net: ohms}."""
+    text = (CASES / "chain.spef").read_text()
+    for net, ohms in resistance.items():
+        block = re.search(rf"\*D_NET {net} .*?\*END\n", text, re.S).group(0)
+        edited, count = re.subn(r"^(\d+ \S+ \S+ )\S+$", rf"\g<1>{ohms:.9g}", block, flags=re.M)
+        assert count >= 1, f"net {net} has no resistor in the case SPEF"
+        text = text.replace(block, edited)
+    return text
+
+
+def measure(tmp_path, corner, spef=None):
+    """OpenSTA's report on the case with a SPEF text, read by the check's own script and parser."""
+    path = tmp_path / "measure.spef"
+    path.write_text(spef or (CASES / "chain.spef").read_text())
+    script = tmp_path / "measure.tcl"
+    limits.write_script(script, LIBRARIES[corner].resolve(), (CASES / "chain.v").resolve(), "chain",
+                        (CASES / "chain.sdc").resolve(), path.resolve())
+    return limits.parse_report(limits.run_sta(script, path), str(path))
+
+
+def slews(reported, instance, pin):
+    """The rise and fall slews of a pin in the report, in seconds."""
+    kind, values = reported[(instance, pin)]
+    return values[3:5] if kind == "output" else values
+
+
+def greatest(output, what):
+    """The figure and pin of a 'greatest ... slew' line of the check's output."""
+    match = re.search(rf"greatest {what} slew (\S+) ns at (\S+)", output)
+    assert match, f"no greatest {what} slew line"
+    return float(match.group(1)), match.group(2)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor, expected", [(0.99, 0), (1.01, 1)])
+def test_output_slew_around_max_transition(tmp_path, capsys, corner, factor, expected):
+    spef = spef_with({"first": 0.5 * liberty_limits(corner)["max_capacitance"]})
+    reported = measure(tmp_path, corner, spef)
+    slew = max(slews(reported, "u_first", "Y"))
+    others = [max(slews(reported, instance, "Y")) for instance in ("u_second", "u_third")]
+    assert slew > 1.05 * max(others)
+    limit = slew / factor / 1e-9
+    print(f"checking u_first/Y's slew {slew / 1e-9:.4f} ns as {factor} x a max_transition of {limit:.4f} ns "
+          f"gives exit {expected} at {corner}")
+    lib = liberty_with(tmp_path, corner, pins={"Y": {"max_transition": limit}})
+    code, output = run(tmp_path, capsys, corner, spef=spef, lib=lib)
+    assert code == expected
+    assert violations(output) == ([("u_first/Y", "max_transition")] if expected else [])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor, expected", [(0.99, 0), (1.01, 1)])
+def test_load_slew_around_max_transition(tmp_path, capsys, corner, factor, expected):
+    spef = (CASES / "resistive.spef").read_text()
+    slew = max(slews(measure(tmp_path, corner, spef), "u_second", "A"))
+    limit = slew / factor / 1e-9
+    print(f"checking u_second/A's slew {slew / 1e-9:.4f} ns behind 20 kOhm as {factor} x a max_transition of "
+          f"{limit:.4f} ns on pin A gives exit {expected} at {corner}")
+    lib = liberty_with(tmp_path, corner, pins={"A": {"max_transition": limit}})
+    code, output = run(tmp_path, capsys, corner, spef=spef, lib=lib)
+    assert code == expected
+    assert violations(output) == ([("u_second/A", "max_transition")] if expected else [])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor, expected", [(0.99, 0), (1.01, 1)])
+def test_port_slew_around_default_max_transition(tmp_path, capsys, corner, factor, expected):
+    spef = spef_with_resistance({"y": 30000})
+    slew = max(measure(tmp_path, corner, spef).ports["y"][1])
+    limit = slew / factor / 1e-9
+    print(f"checking port y's slew {slew / 1e-9:.4f} ns as {factor} x a default_max_transition of {limit:.4f} ns "
+          f"gives exit {expected} at {corner}")
+    lib = liberty_with(tmp_path, corner, library={"default_max_transition": limit})
+    code, output = run(tmp_path, capsys, corner, spef=spef, lib=lib)
+    assert code == expected
+    assert violations(output) == ([("y", "default_max_transition")] if expected else [])
+    assert ("FAIL, 0 of 6 pins and 1 of 1 output ports" in output) == bool(expected)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_wire_resistance_degrades_the_load_slew(tmp_path, corner):
+    print(f"checking at {corner} that dmp_ceff_elmore gives u_second/A a slower slew than its driver behind "
+          f"20 kOhm, and the driver's own slew behind the case's 40 Ohm")
+    assert "set_delay_calculator dmp_ceff_elmore" in limits.STA_SCRIPT
+
+    # Compare behind 20 kOhm
+    reported = measure(tmp_path, corner, (CASES / "resistive.spef").read_text())
+    driver, load = slews(reported, "u_first", "Y"), slews(reported, "u_second", "A")
+    print(f"20 kOhm: driver rise {driver[0] / 1e-9:.4f} ns fall {driver[1] / 1e-9:.4f} ns, "
+          f"load rise {load[0] / 1e-9:.4f} ns fall {load[1] / 1e-9:.4f} ns")
+    assert load[0] > 2 * driver[0] and load[1] > 2 * driver[1]
+
+    # Compare behind 40 Ohm
+    reported = measure(tmp_path, corner)
+    driver, load = slews(reported, "u_first", "Y"), slews(reported, "u_second", "A")
+    print(f"40 Ohm: driver rise {driver[0] / 1e-9:.4f} ns fall {driver[1] / 1e-9:.4f} ns, "
+          f"load rise {load[0] / 1e-9:.4f} ns fall {load[1] / 1e-9:.4f} ns")
+    assert load == pytest.approx(driver, rel=0.01)
+
+
+def transition(corner, edge, slew, load):
+    """mvh_inv_x1's Liberty rise or fall transition in ns at an input slew in ns and a load in pF, interpolated
+    between the nearest table points."""
+    timing = read_liberty(LIBRARIES[corner]).child("cell", "mvh_inv_x1").child("pin", "Y").child("timing")
+    slew_axis, load_axis, rows = timing.table(f"{edge}_transition")
+    slew_axis, load_axis = [float(value) for value in slew_axis], [float(value) for value in load_axis]
+    rows = [[float(value) for value in row] for row in rows]
+
+    def place(axis, value):
+        index = max(0, min(len(axis) - 2, sum(1 for point in axis if point <= value) - 1))
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    (row, across), (column, down) = place(slew_axis, slew), place(load_axis, load)
+    near = rows[row][column] + down * (rows[row][column + 1] - rows[row][column])
+    far = rows[row + 1][column] + down * (rows[row + 1][column + 1] - rows[row + 1][column])
+    return near + across * (far - near)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_check_of_a_resistive_load_slew(tmp_path, corner):
+    """Compare OpenSTA's slew at u_second/A behind a 20 kOhm wire with a figure worked out by hand.
+
+    In resistive.spef the net first is one resistor R from u_first/Y to u_second/A with the wire capacitance
+    C at u_second/A, so the Elmore delay to the pin is R (C + Cpin). A step through that single pole rises
+    from 10 % to 90 % in ln 9 R (C + Cpin), about 2.2 R C. The driver adds its own slew, taken from the
+    Liberty transition table at the 0.2 ns input slew of the SDC and the whole net capacitance C + Cpin,
+    which overstates it since the resistor hides part of the load. The figure is their sum,
+    ln 9 R (C + Cpin) + transition(0.2 ns, C + Cpin), and OpenSTA's slew must lie within 30 % of it for each
+    edge, so a wire term off by a factor of 2 fails.
+    """
+    text = (CASES / "resistive.spef").read_text()
+    resistance = float(re.search(r"^1 u_first:Y u_second:A (\S+)$", text, re.M).group(1))
+    wire = float(re.search(r"^1 u_second:A (\S+)$", text, re.M).group(1))
+    pin = float(read_liberty(LIBRARIES[corner]).child("cell", "mvh_inv_x1").child("pin", "A")
+                .attributes["capacitance"])
+    elmore = resistance * (wire + pin) * 1e-12 / 1e-9
+    reported = measure(tmp_path, corner, text)
+    for edge, found in zip(("rise", "fall"), slews(reported, "u_second", "A")):
+        driver = transition(corner, edge, 0.2, wire + pin)
+        by_hand = math.log(9) * elmore + driver
+        found /= 1e-9
+        print(f"checking at {corner} the {edge} slew of u_second/A: R {resistance:.0f} Ohm, C {wire} pF, "
+              f"Cpin {pin} pF, Elmore {elmore:.4f} ns, wire term {math.log(9) * elmore:.4f} ns, driver "
+              f"{driver:.4f} ns, by hand {by_hand:.4f} ns, OpenSTA {found:.4f} ns ({found / by_hand:.2f} times)")
+        assert 0.7 * by_hand < found < 1.3 * by_hand
+
+
+@pytest.mark.parametrize("large", ["first", "second"])
+def test_greatest_output_slew_in_both_orders(tmp_path, capsys, large):
+    small = "second" if large == "first" else "first"
+    print(f"checking the greatest output slew is that of the driver of {large}, whose load is the larger")
+    code, output = run(tmp_path, capsys, "tt", spef=spef_with({large: 0.04, small: 0.01}))
+    assert code == 0
+    assert greatest(output, "output")[1] == f"u_{large}/Y"
+
+
+@pytest.mark.parametrize("large", ["first", "second"])
+def test_greatest_load_slew_in_both_orders(tmp_path, capsys, large):
+    small = "second" if large == "first" else "first"
+    load = {"first": "u_second/A", "second": "u_third/A"}
+    print(f"checking the greatest load slew is at {load[large]}, behind the net {large} of 5 kOhm resistors")
+    code, output = run(tmp_path, capsys, "tt", spef=spef_with_resistance({large: 5000, small: 20}))
+    assert code == 0
+    assert greatest(output, "load")[1] == load[large]
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])
+def test_extremes_of_slews_in_both_orders(first, second):
+    print(f"checking the greatest output slew and load slew with slews {first} and {second} s, ports included")
+    expected = {("u1", "Y"): ("mvh_inv_x1", "output", {}), ("u2", "Y"): ("mvh_inv_x1", "output", {}),
+                ("u1", "A"): ("mvh_inv_x1", "input", {})}
+    reported = {("u1", "Y"): ("output", [0.01e-12, 0.0, 0.0, first, 0.1e-9]),
+                ("u2", "Y"): ("open", [0.1e-9, second]), ("u1", "A"): ("input", [first, 0.1e-9])}
+    assert limits.greatest_output_slew(expected, reported) == (max(first, second),
+                                                               "u1/Y" if first > second else "u2/Y")
+    slowest = limits.extremes(expected, reported, [(second, "y")])[2]
+    assert slowest == (max(first, second), "u1/A" if first > second else "y")
+
+
+@pytest.mark.parametrize("line, pin, limit", [
+    ("output u_first Y 1.5e-14 5.87e-15 9.13e-15 {rise} {fall}", "u_first/Y", "max_transition"),
+    ("open u_first Y output {rise} {fall}", "u_first/Y", "max_transition"),
+    ("input u_first A {rise} {fall}", "u_first/A", "max_transition"),
+    ("port output y {rise} {fall} u_first Y", "y", "default_max_transition"),
+], ids=["output", "open output", "input", "output port"])
+@pytest.mark.parametrize("slow", ["rise", "fall"])
+def test_slower_edge_sets_each_slew(expected, line, pin, limit, slow):
+    library, pins = expected
+    print(f"checking a {slow} slew past {limit} at {pin} fails while the other edge is well inside")
+    edges = {"rise": "0.3e-9", "fall": "0.3e-9", slow: "1.21e-9"}
+    others = [text for text in PIN_LINES if text.split()[1:3] != line.split()[1:3]]
+    reported = limits.parse_report(report(others + [line.format(**edges)]), "case")
+    found = limits.compare(pins, reported, library, "case")
+    found += limits.compare_ports(reported.ports, library, "case")[0]
+    assert [(name, limit_name, value) for name, what, value, limit_name, _ in found if what == "slew"] == [
+        (pin, limit, pytest.approx(1.21))]
+
+
+# Input ports
+
+@pytest.mark.parametrize("lines, expected", [
+    ([], 2),
+    (["set_input_transition 0 [all_inputs]"], 2),
+    (["set_input_transition -rise 0.2 [all_inputs]"], 2),
+    (["set_driving_cell -lib_cell mvh_inv_x1 -pin Y [all_inputs]"], 0),
+], ids=["none", "zero", "rise only", "driving cell"])
+def test_input_port_needs_its_slew(tmp_path, capsys, lines, expected):
+    print(f"checking the input port a with {lines or 'no input transition'} gives exit {expected}")
+    code, output = run(tmp_path, capsys, "tt", sdc=sdc_with(lines))
+    assert code == expected
+    if expected:
+        assert "input port a has no set_input_transition or set_driving_cell" in output
+    else:
+        assert "1 input ports have a slew from the SDC" in output
+
+
+# SPEF sections
+
+def test_net_cut_short_fails(tmp_path, capsys):
+    print("checking a SPEF whose net first does not reach u_second/A exits 2 and names both pins")
+    spef = (CASES / "chain.spef").read_text().replace("2 first:1 u_second:A 20\n", "")
+    code, output = run(tmp_path, capsys, "tt", spef=spef)
+    assert code == 2
+    assert "1 have some loads without them (u_first/Y, u_second/A)" in output
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*CAP\n1 first:1 0.01\n", "", "the net of u_first/Y has no wire capacitance"),
+    ("*RES\n1 u_first:Y first:1 20\n2 first:1 u_second:A 20\n", "", "have some loads without them"),
+    ("2 y:1 y 5\n*END\n", "2 y:1 y 5\n", "syntax error"),
+    ("*D_NET a 0.001", "*R_NET a 0.001", "syntax error"),
+], ids=["no CAP", "no RES", "no END", "R_NET"])
+def test_spef_section_missing_fails(tmp_path, capsys, old, new, message):
+    print(f"checking a SPEF with '{old.strip()}' made '{new.strip()}' exits 2 with '{message}'")
+    text = (CASES / "chain.spef").read_text()
+    assert text.count(old) == 1
+    code, output = run(tmp_path, capsys, "tt", spef=text.replace(old, new))
+    assert code == 2
+    assert re.search(message, output)
+
+
+@pytest.mark.xfail(strict=True, reason="miss:limits:spef_total in signoff/pending")
+def test_spef_capacitance_short_fails(tmp_path, capsys):
+    print("checking a SPEF whose net first holds half of its *D_NET total capacitance exits 2")
+    text = (CASES / "chain.spef").read_text()
+    assert text.count("1 first:1 0.01\n") == 1
+    code, _ = run(tmp_path, capsys, "tt", spef=text.replace("1 first:1 0.01\n", "1 first:1 0.005\n"))
+    assert code == 2
+
+
+# Open outputs
+
+def spare_case(tmp_path):
+    """The chain with a fourth inverter u_spare on the net second, its output open."""
+    verilog = tmp_path / "chain.v"
+    verilog.write_text((CASES / "chain.v").read_text().replace(
+        "    mvh_inv_x1 u_third", "    mvh_inv_x1 u_spare (.A(second), .Y());\n    mvh_inv_x1 u_third"))
+    spef = (CASES / "chain.spef").read_text()
+    spef = spef.replace("*I u_third:A I\n", "*I u_third:A I\n*I u_spare:A I\n")
+    spef = spef.replace("2 second:1 u_third:A 20\n", "2 second:1 u_third:A 20\n3 second:1 u_spare:A 20\n")
+    return verilog, spef
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("least, expected", [(0.0, 0), (None, 1)], ids=["zero", "as written"])
+def test_open_output_and_min_capacitance(tmp_path, capsys, corner, least, expected):
+    written = liberty_limits(corner)["min_capacitance"]
+    print(f"checking an open output with min_capacitance {written if least is None else least} pF gives exit "
+          f"{expected} at {corner}")
+    verilog, spef = spare_case(tmp_path)
+    lib = liberty_with(tmp_path, corner, pins={"Y": {"min_capacitance": least}}) if least is not None else None
+    code, output = run(tmp_path, capsys, corner, spef=spef, lib=lib, verilog=verilog)
+    assert code == expected
+    assert violations(output) == ([("u_spare/Y", "min_capacitance")] if expected else [])
+    assert "least load 0.00000 pF at u_spare/Y" in output
+
+
+# Delay calculator
+
+def test_calculator_fallback_fails():
+    print("checking a report with the delay calculator's fallback line fails")
+    line = "delay_calc: DMP failed - find Vl crossing failed c2=0.000 rpi=23.870 c1=0.020 rd=3.500"
+    with pytest.raises(LimitsError, match="delay calculator failed"):
+        limits.parse_report(line + "\n" + report(PIN_LINES), "case")
+
+
+# Pins and ports left open
+
+def test_open_input_bounds():
+    print("checking that only the open inputs of instances with judged pins are set to their max_transition")
+    library = limits.Library(LIBRARIES["tt"])
+    pins = library.cell_pins("mvh_inv_x1")
+    expected = {("u_first", "A"): ("mvh_inv_x1",) + pins["A"], ("u_third", "Y"): ("mvh_inv_x1",) + pins["Y"]}
+    left = {(instance, pin): "mvh_mystery" for instance, pin in
+            [("u_first", "Y"), ("u_second", "A"), ("u_second", "Y"), ("u_third", "A")]}
+    assert limits.open_input_bounds(expected, left, library) == {("u_third", "A"): pytest.approx(1.2e-9)}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_open_input_slew_is_its_max_transition(tmp_path, capsys, corner):
+    print(f"checking at {corner} that u_third/Y, behind the open u_third/A, takes its slew from a 1.2 ns input")
+    verilog, pending = mystery_case(tmp_path, ["chain:limits:mvh_mystery it has no Liberty yet"])
+    code, output = run(tmp_path, capsys, corner, verilog=verilog, pending=pending)
+    assert code == 0
+    assert "sets 1 open input pins of judged instances to their max_transition" in output
+    slew, pin = greatest(output, "output")
+    load = 0.005 + port_load()
+    table = max(transition(corner, edge, liberty_limits(corner)["max_transition"], load) for edge in ("rise", "fall"))
+    print(f"u_third/Y {slew} ns, Liberty transition at 1.2 ns and {load} pF {table:.4f} ns")
+    assert pin == "u_third/Y"
+    assert slew == pytest.approx(table, rel=0.05)
+
+
+def test_port_on_an_open_net_is_left_open(tmp_path, capsys):
+    print("checking that port y, driven by a cell without Liberty, is left open and not judged")
+    verilog = tmp_path / "chain.v"
+    verilog.write_text((CASES / "chain.v").read_text().replace("mvh_inv_x1 u_third", "mvh_mystery u_third"))
+    pending = tmp_path / "pending"
+    pending.write_text("chain:limits:mvh_mystery it has no Liberty yet\n")
+    code, output = run(tmp_path, capsys, "tt", verilog=verilog, pending=pending)
+    assert code == 0
+    assert "open, output port y on a net of mvh_mystery" in output
+    assert "0 output ports are judged" in output
+
+
+@pytest.mark.parametrize("line, message", [
+    ("port output y 1e-10", "unknown line"),
+    ("port output y 1e-10 1e-10 u_first", "unknown line"),
+    ("port input a fast 1e-10 u_first A", "not a number"),
+    ("port sideways y 1e-10 1e-10", "unknown line"),
+])
+def test_report_garbled_port_line_fails(line, message):
+    print(f"checking the port line '{line}' is refused")
+    with pytest.raises(LimitsError, match=message):
+        limits.parse_report(report(PIN_LINES + [line]), "case")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("port undriven y", "output port y is not driven"),
+    ("port other io inout", "port io is inout, and only input and output ports are supported"),
+])
+def test_port_without_a_slew_fails(expected, line, message):
+    print(f"checking the port line '{line}' fails the check")
+    library, _ = expected
+    reported = limits.parse_report(report(PIN_LINES + [line]), "case")
+    with pytest.raises(LimitsError, match=message):
+        limits.compare_ports(reported.ports, library, "case")
+
+
+def test_report_port_twice_fails():
+    print("checking a port reported twice fails")
+    with pytest.raises(LimitsError, match="port y is reported twice"):
+        limits.parse_report(report(PIN_LINES + ["port output y 1e-10 1e-10"] * 2), "case")
+
+
+def test_report_partial_driver_lists_every_load():
+    print("checking a driver with two loads without parasitics fails and names both loads")
+    text = report(PIN_LINES).replace("Found 0 partially unannotated drivers.",
+                                     "Found 1 partially unannotated drivers.\n u_first/Y\n  u_second/A\n  u_third/A")
+    message = r"0 drivers have no parasitics and 1 have .*u_first/Y, u_second/A, u_third/A"
+    with pytest.raises(LimitsError, match=message):
+        limits.parse_report(text, "case")
+
+
+def test_report_annotation_count_mismatch_fails():
+    print("checking an annotation report whose count differs from its list fails")
+    text = report(PIN_LINES).replace("Found 0 unannotated drivers.", "Found 2 unannotated drivers.\n u_first/Y")
+    with pytest.raises(LimitsError, match="counts 2 unannotated drivers but lists 1"):
+        limits.parse_report(text, "case")
+
+
+def test_report_open_output_needs_no_parasitics():
+    print("checking an open output that OpenSTA lists as a driver without parasitics does not fail the report")
+    lines = ["open u_first Y output 5.0e-11 4.0e-11", PIN_LINES[1]]
+    text = report(lines).replace("Found 0 unannotated drivers.", "Found 1 unannotated drivers.\n u_first/Y")
+    assert limits.parse_report(text, "case")[("u_first", "Y")] == ("open", [5.0e-11, 4.0e-11])

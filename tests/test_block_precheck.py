@@ -1,6 +1,8 @@
 """Tests of the block precheck's readers and judgement."""
 
+import os
 import shutil
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -8,8 +10,8 @@ import pytest
 
 from hardlib import tech
 from hardlib.block import precheck
-from hardlib.block.precheck import (DENSITY_LAYERS, EDGE_SEAL, RING_MARGIN_UM, PrecheckError, check_inside_ring,
-                                    judge, read_density, read_lyrdb, read_pending, ring_size)
+from hardlib.block.precheck import (DENSITY_LAYERS, EDGE_SEAL, RING_MARGIN_UM, TILE_SIDE_UM, PrecheckError,
+                                    check_inside_ring, judge, read_density, read_lyrdb, read_pending, ring_size)
 
 CASES = tech.ROOT / "tests" / "cases" / "block_precheck"
 TOP = "housekeeping"
@@ -114,13 +116,27 @@ def test_judge(counts, listed, unlisted, stale):
 
 @pytest.mark.parametrize("box", [db.DBox(10, 20, 110, 60), db.DBox(10, 20, 50, 120)], ids=["wide", "tall"])
 def test_ring_size(box):
-    print(f"checking that the ring around the die {box} is square and centred on it")
+    print(f"checking that the ring around the die {box} is the 1 mm tile, square and centred on it")
     side, offset_x, offset_y = ring_size(box)
-    assert side == max(box.width(), box.height()) + 2 * RING_MARGIN_UM == 220
+    assert side == TILE_SIDE_UM == 1000
     ring = db.DBox(offset_x, offset_y, offset_x + side, offset_y + side)
     assert ring.center() == box.center()
     assert ring.width() == ring.height() == side
-    assert min(box.left - ring.left, ring.right - box.right, box.bottom - ring.bottom, ring.top - box.top) >= 60
+
+
+@pytest.mark.parametrize("box", [db.DBox(10, 20, 110, 60), db.DBox(10, 20, 50, 120)], ids=["wide", "tall"])
+def test_ring_at_least_side(box):
+    print(f"checking that a tile of the die {box} plus {RING_MARGIN_UM} um on each side fits")
+    side, offset_x, offset_y = ring_size(box, side=220)
+    ring = db.DBox(offset_x, offset_y, offset_x + side, offset_y + side)
+    assert min(box.left - ring.left, ring.right - box.right, box.bottom - ring.bottom, ring.top - box.top) == 60
+
+
+@pytest.mark.parametrize("box", [db.DBox(10, 20, 110, 60), db.DBox(10, 20, 50, 120)], ids=["wide", "tall"])
+def test_ring_just_too_small(box):
+    print(f"checking that a tile 1 nm smaller than the die {box} with its margins fails")
+    with pytest.raises(PrecheckError, match=r"a tile of 219.999 um is too small .* which needs 220.0 um"):
+        ring_size(box, side=219.999)
 
 
 def write_gds(path, ring=True, layer=EDGE_SEAL):
@@ -167,6 +183,29 @@ def test_ring_top_missing(tmp_path):
         check_inside_ring(write_gds(tmp_path / "sealed.gds"), "other", db.DBox(0, 0, 100, 100))
 
 
+# Progress
+
+
+def test_progress_of_the_drc(tmp_path, capsys):
+    print("checking that each completed DRC table is printed as it ends and every line reaches the log")
+    lines = ["Loading database to memory is complete.",
+             "KLayout DRC run for tables 'nwell' completed in 1.37 seconds",
+             "activ_drw has 424 polygons",
+             "KLayout DRC run for density table completed in 0.66 seconds"]
+    command = [sys.executable, "-c", f"print({chr(10).join(lines)!r})"]
+    status = precheck.run(command, tmp_path / "run.log", dict(os.environ), progress=True)
+    printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("precheck:")]
+    assert status == 0
+    assert printed == ["precheck: 1 DRC runs done, the last tables 'nwell' in 1.4 s",
+                       "precheck: 2 DRC runs done, the last density table in 0.7 s"]
+    assert (tmp_path / "run.log").read_text().splitlines() == lines
+
+
+def test_failing_command_status(tmp_path):
+    print("checking that the exit status of a failing command is returned")
+    assert precheck.run([sys.executable, "-c", "raise SystemExit(3)"], tmp_path / "run.log", dict(os.environ)) == 3
+
+
 # Exit status
 
 
@@ -180,7 +219,7 @@ def kit_stubs(monkeypatch, tmp_path):
             shutil.copy(layout, given["output_file"])
         return 0
 
-    def run(command, log, environment):
+    def run(command, log, environment, progress=False):
         drc = Path(next(word for word in command if word.startswith("--run_dir=")).split("=", 1)[1])
         drc.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / "two_rules.lyrdb", drc / f"filled_{TOP}_full.lyrdb")

@@ -696,9 +696,9 @@ def test_reader_other_faults(tmp_path):
     cases = {"empty": ("", "file is empty"),
              "string": ('library (x) {\n  a : "b;\n}\n', "unterminated string"),
              "comment": ("library (x) {\n  /* a : b;\n}\n", "unterminated comment"),
-             "semicolon": ("library (x) {\n  a : b\n  c : d;\n}\n", r"semicolon.lib:3: expected ';', found 'c'"),
+             "semicolon": ("library (x) {\n  a : b\n  c : d;\n}\n", r"semicolon.lib:3: expected ';', found ':'"),
              "top": ("cell (x) {\n}\n", "not a library group"),
-             "twice": ("library (x) {\n  a : b;\n  a : c;\n}\n", r"library \(x\) sets a twice")}
+             "twice": ("library (x) {\n  a : b;\n  a : c;\n}\n", r"twice.lib:3: library \(x\) of line 1 sets a twice")}
     for name, (text, message) in cases.items():
         path = tmp_path / f"{name}.lib"
         path.write_text(text)
@@ -738,3 +738,55 @@ def test_reader_kit_library():
     assert cell.attribute("area") == "5.4432"
     slews, loads, rows = cell.child("pin", "Y").child("timing").table("cell_rise")
     assert (len(slews), len(loads), rows[2][0]) == (7, 7, "0.0494593")
+
+
+def test_reader_kit_cells():
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
+                        "sg13g2_stdcell_typ_1p20V_25C.lib")
+    print(f"checking {path} reads with 84 cells and its wire load names kept as written")
+    library = liberty.read_liberty(path)
+    assert len(library.children("cell")) == 84
+    selection = library.child("wire_load_selection", "4_metls_routing")
+    assert [values[2] for values in selection.complex_values("wire_load_from_area")][:3] == ["0_1k", "0_5k", "1k"]
+
+
+def test_reader_legal_constructs():
+    print("checking that expressions as values, a bus pin range and a name like 0_1k read as written")
+    library = liberty.read_liberty(CASES / "views_legal.lib")
+    assert library.attribute("time_unit") == "1ns"
+    voltage = library.child("input_voltage", "cmos")
+    assert [voltage.attribute(key) for key in ("vil", "vih", "vimin", "vimax")] == \
+        ["0.3 * VDD", "0.7 * VDD", "-0.5", "VDD + 0.5"]
+    selection = library.child("wire_load_selection", "views_routing")
+    assert selection.complex_values("wire_load_from_area") == [["0", "635", "0_1k"], ["635", "3175", "1k"]]
+    pin = library.child("cell", "views_bus").child("bus", "A").child("pin", "A[1:0]")
+    assert pin.where().endswith("views_legal.lib:18: pin (A[1:0])")
+    assert (pin.attribute("direction"), pin.attribute("capacitance")) == ("input", "0.00123")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("views_empty", r"views_empty.lib: file is empty"),
+    ("views_not_library", r"views_not_library.lib:2: file starts with 'cell', not a library group"),
+    ("views_open_comment", r"views_open_comment.lib: unterminated comment"),
+    ("views_open_string", r"views_open_string.lib: unterminated string"),
+    ("views_trailing_group", r"views_trailing_group.lib:5: 'cell' after the end of the library group"),
+    ("views_twice", r"views_twice.lib:6: cell \(mvh_inv_x1\) of line 4 sets area twice"),
+])
+def test_reader_garbled_cases(name, message):
+    print(f"checking {name}.lib fails with '{message}'")
+    with pytest.raises(LibertyError, match=message):
+        liberty.read_liberty(CASES / f"{name}.lib")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('library (x) {\n  a : "b" c;\n}\n', r"x.lib:2: expected ';', found 'c'"),
+    ("library (x) {\n  a : b c : d;\n}\n", r"x.lib:2: expected ';', found ':'"),
+    ("library (x) {\n  a : ;\n}\n", r"x.lib:2: expected a name or value, found ';'"),
+    ("library (x) {\n  a : 0.3 * VDD\n}\n", r"x.lib:3: expected ';', found '}'"),
+], ids=["word after a string", "two attributes on one line", "no value", "expression without its semicolon"])
+def test_reader_garbled_values(tmp_path, text, message):
+    print(f"checking the value in {text!r} fails with '{message}'")
+    path = tmp_path / "x.lib"
+    path.write_text(text)
+    with pytest.raises(LibertyError, match=message):
+        liberty.read_liberty(path)

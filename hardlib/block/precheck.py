@@ -22,12 +22,15 @@ RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 EDGE_SEAL = (39, 0)
 
 # The kit's filler fills only inside a seal ring, so the block is checked as a tile inside the kit's seal ring.
-# The ring keeps about 36 um of its own boundary box, and the die sits in its middle with room for fill.
+# The ring keeps about 36 um of its own boundary box, and the die sits in its middle with room for fill. The
+# global density rules need a tile whose fill outweighs the ring, and on a 1 mm tile every one passes.
+TILE_SIDE_UM = 1000.0
 RING_MARGIN_UM = 60.0
 DENSITY_LAYERS = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 DENSITY_LINE = re.compile(
     r":\s+(\w+)\s+Density % =\s*([\d.]+)%\s+\[(?:Min = ([\d.]+)%)?(?:,\s+)?(?:Max = ([\d.]+)%)?\]\s*$")
 PENDING_NAME = "housekeeping:precheck"
+PROGRESS_LINE = re.compile(r"KLayout DRC run for (.+?) completed in ([\d.]+) seconds")
 
 
 class PrecheckError(tech.TechError):
@@ -64,9 +67,12 @@ def die_box(gds, top):
     return box
 
 
-def ring_size(box, margin=RING_MARGIN_UM):
-    """Side and offset of a square seal ring centred on the die."""
-    side = round(max(box.width(), box.height()) + 2 * margin, 3)
+def ring_size(box, side=TILE_SIDE_UM, margin=RING_MARGIN_UM):
+    """Side and offset of a square seal ring of the given side centred on the die."""
+    least = round(max(box.width(), box.height()) + 2 * margin, 3)
+    if side < least:
+        raise PrecheckError(f"a tile of {side} um is too small for the {box.width():.2f} by {box.height():.2f} um "
+                            f"die, which needs {least} um with {margin} um around it")
     offset_x = round(box.center().x - side / 2, 3)
     offset_y = round(box.center().y - side / 2, 3)
     return side, offset_x, offset_y
@@ -94,10 +100,20 @@ def klayout(script, arguments, log, environment, layout=None):
     return run(command, log, environment)
 
 
-def run(command, log, environment):
+def run(command, log, environment, progress=False):
+    """Run a command into its log, and print each DRC table as it completes when progress is set."""
     with open(log, "w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment)
-    return result.returncode
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, env=environment,
+                                   text=True, errors="replace")
+        done = 0
+        for line in process.stdout:
+            stream.write(line)
+            match = PROGRESS_LINE.search(line) if progress else None
+            if match:
+                done += 1
+                print(f"precheck: {done} DRC runs done, the last {match.group(1)} in {float(match.group(2)):.1f} s",
+                      flush=True)
+        return process.wait()
 
 
 def read_lyrdb(path):
@@ -208,6 +224,7 @@ def main(argv=None):
     parser.add_argument("--report", required=True, help="report to write")
     parser.add_argument("--pending", default=str(tech.ROOT / "signoff" / "pending"), help="pending list")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="DRC parts run at once")
+    parser.add_argument("--side", type=float, default=TILE_SIDE_UM, help="side of the sealed tile in um")
     args = parser.parse_args(argv)
     start = time.monotonic()
     work = Path(args.work)
@@ -222,7 +239,7 @@ def main(argv=None):
 
         # Place the block in the kit's seal ring
         box = die_box(args.gds, args.top)
-        side, offset_x, offset_y = ring_size(box)
+        side, offset_x, offset_y = ring_size(box, args.side)
         sealed = work / "sealed.gds"
         status = klayout(seal_ring, [("width", side), ("height", side), ("offset_x", offset_x),
                                      ("offset_y", offset_y), ("input", Path(args.gds).resolve()),
@@ -246,7 +263,8 @@ def main(argv=None):
                 old.unlink()
         command = [sys.executable, str(run_drc), f"--path={filled}", f"--topcell={args.top}", f"--run_dir={drc}",
                    "--precheck_drc", "--antenna", f"--mp={args.workers}"]
-        status = run(command, work / "run_drc.log", environment)
+        print(f"precheck: running the kit's DRC on {args.workers} cores, log in {work / 'run_drc.log'}", flush=True)
+        status = run(command, work / "run_drc.log", environment, progress=True)
         log = (work / "run_drc.log").read_text(errors="replace")
         if "Total DRC Run time" not in log:
             raise PrecheckError(f"run_drc.py did not finish (exit {status}), see {work / 'run_drc.log'}")

@@ -189,22 +189,36 @@ def read_liberty(path):
         return token
 
     def word():
-        token = take()
-        if token in "(){}:;,":
+        token = peek()
+        if token is not None and token in "(){}:;,":
             fail(f"expected a name or value, found '{token}'")
-        return token
+        return take()
 
     def arguments():
+        # Join a bus range such as A[1:0], which the tokens split at its colon
         take("(")
         values = []
         while peek() != ")":
-            values.append(unquote(word()))
+            value = unquote(word())
+            while peek() == ":" and value.count("[") > value.count("]"):
+                take(":")
+                value += ":" + word()
+            values.append(value)
             if peek() == ",":
                 take(",")
             elif peek() != ")":
                 fail(f"expected ',' or ')', found '{peek()}'")
         take(")")
         return values
+
+    def value():
+        # Read a value up to its ';', which may be an expression such as 0.3 * VDD
+        words = [word()]
+        while not words[0].startswith('"') and peek() not in (";", None) and peek() not in "(){}:,":
+            words.append(word())
+        words[0] = unquote(words[0])
+        take(";")
+        return " ".join(words)
 
     def body(group):
         while peek() != "}":
@@ -215,9 +229,8 @@ def read_liberty(path):
             if peek() == ":":
                 take(":")
                 if name in group.attributes:
-                    fail(f"{group.where()} sets {name} twice")
-                group.attributes[name] = unquote(word())
-                take(";")
+                    fail(f"{group.kind} ({', '.join(group.arguments)}) of line {group.line} sets {name} twice")
+                group.attributes[name] = value()
             elif peek() == "(":
                 values = arguments()
                 if peek() == "{":

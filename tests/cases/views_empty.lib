@@ -1,0 +1,1 @@
+/* A library file that holds nothing but this comment */

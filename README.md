@@ -411,11 +411,29 @@ block/flow/gds.py streams the DEF with the kit's layer map and reads the cells' 
 
 | Stage | Check | Fails on |
 |---|---|---|
-| kept | `python -m hardlib.block.netlist` | an instance added, removed or given another master, or a pin on another net, against block/housekeeping.v. Taps that the placement adds are left out |
-| limits | `python -m hardlib.block.limits`, at tt and ss | an output load outside its Liberty min_capacitance or max_capacitance, or an input slew past max_transition, by OpenSTA with the routed parasitics. A cell with a `housekeeping:limits:CELL` row in signoff/pending (`TOP:limits:CELL` for a design TOP) has no Liberty yet, so the check leaves open its pins and every pin on their nets, and prints them. Such a row fails the check when the netlist has no instance of its cell |
+| kept | `python -m hardlib.block.netlist` | an instance added, removed or given another master, or a pin whose net joins other pins, in build/block/5_final.odb against block/housekeeping.v. Nets are compared by the pins they join, so a net that routing renames still passes. Taps that the placement adds are left out |
+| limits | `python -m hardlib.block.limits`, at tt and ss | an output load outside its Liberty min_capacitance or max_capacitance, or a slew past max_transition at an output pin, an instance input or an output port, by OpenSTA with the routed parasitics |
 | precheck | `python -m hardlib.block.precheck` | an error of the kit's run_drc.py in precheck mode with antenna rules, after the kit's filler, unless its rule stands in signoff/pending |
 
-The kit's filler fills only inside a seal ring, so the precheck places the block in the kit's seal ring (sealring.py) of 344.64 um, fills it and runs the DRC on that tile. The ring's hole, 271.8 um on a side on Metal1, is 62% of the tile, so the global densities of Activ and Metal1 to Metal5 stay under their least. Each stands in signoff/pending as `housekeeping:precheck:RULE` with its figure, and doc/precheck.md is the report of the run named in its text. A pending row whose rule has no error left fails the precheck, so you remove the row.
+Each check reads its inputs with a reader of the field and judges what that reader gives.
+
+| Check | Input | Reader |
+|---|---|---|
+| kept | structural Verilog | Yosys (`read_verilog`, written as its JSON netlist), with every Yosys warning an error |
+| kept | routed design | OpenROAD's database, read in OpenROAD's Python by hardlib/block/connections.py. With `--def FILE --lef FILE` the check reads a DEF through the same database instead |
+| limits | Liberty | the project's reader in hardlib/views/liberty.py, as for the Verilog writer and the benches |
+| limits | netlist, SDC, SPEF | Yosys for the netlist's instances, and OpenSTA for the rest |
+| precheck | GDS, DRC results | KLayout for the GDS, Python's XML reader for KLayout's report database, and the density lines of the kit's run log |
+
+The project keeps its own Liberty reader. The liberty-parser package (0.0.29) reads the project's Liberty and the kit's, but it reads the kit's wire load names 0_1k and 0_5k in `wire_load_from_area (0, 635, 0_1k)` and the next line as the numbers 1.0k and 5.0k, and it accepts an attribute without its `;` and a comment left open at the end of the file, which the project's reader refuses. The project's reader takes an expression as a value, such as `vil : 0.3 * VDD;`, and a bus range as a group name, such as `pin (A[1:0])`.
+
+The kept check refuses a netlist that it cannot compare pin by pin: pins connected by position, a pin tied to a constant, a gate or operator between instances, and a module of the same file used as an instance. A Verilog assign joins its two nets, as it does in OpenROAD. OpenROAD's DEF reader accepts a few files that are not legal DEF, such as a section count that differs from its entries, and the rows `miss:netlist:*` of signoff/pending name them.
+
+The limits check judges each slew as the worse of rise and fall. An output port has no Liberty pin, so the check judges its slew against the library's default_max_transition. OpenSTA's dmp_ceff_elmore delay calculator gives each load pin a slower slew than its driver by the Elmore delay of the wire. A cell with a `housekeeping:limits:CELL` row in signoff/pending (`TOP:limits:CELL` for a design TOP) has no Liberty yet, so the check leaves open its pins and every pin on their nets, and prints them. Such a row fails the check when the netlist has no instance of its cell. An open input of an instance that the check judges takes its own max_transition, so the slews that follow from it are upper bounds. An output whose min_capacitance is zero may stay open.
+
+The limits check exits 2 when it cannot decide a limit. That happens when an input port has no set_input_transition or set_driving_cell, when a SPEF net does not reach all its loads or has no wire capacitance, or when the delay calculator falls back to the driver's slew. If an input port stops the check, you add a set_input_transition or set_driving_cell for it to the SDC.
+
+The kit's filler fills only inside a seal ring, so the precheck places the block in the middle of the kit's seal ring (sealring.py) of 1 mm on a side, fills it and runs the DRC on that tile. The filled tile carries the global densities of every layer. doc/precheck.md is the report of the run named in its text. A rule with errors fails the precheck unless it stands in signoff/pending as `housekeeping:precheck:RULE`, and such a row whose rule has no error left fails it too, so you remove the row. The precheck prints each DRC table of the kit as it completes.
 
 ### Figures
 
