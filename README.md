@@ -437,7 +437,7 @@ The kit's filler fills only inside a seal ring, so the precheck places the block
 
 ### Figures
 
-These figures come from the 2-core CI run on commit 1d31a2b listed under Build times. The limits check leaves open the 52 pins on the nets of the flip-flops, which have no Liberty yet, and judges the other 44.
+These figures come from the 2-core CI run on commit f1c567c listed under Build times. The limits check leaves open the 52 pins on the nets of the flip-flops, which have no Liberty yet, and judges the other 44. It sets the 12 inputs of judged instances that the flip-flops drive to their max_transition of 1.2 ns, so the greatest slews below are upper bounds.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -445,32 +445,36 @@ These figures come from the 2-core CI run on commit 1d31a2b listed under Build t
 | Routed wire, vias | 1295 um (268 um on Metal2, 934 um on Metal3, 93 um on Metal4), 173 vias | |
 | Least output load | 5.99 fF at u_drive_3/Y (min_capacitance 5.87 fF) | 5.76 fF (min_capacitance 5.62 fF) |
 | Greatest output load | 43.46 fF at u_mode/Y | 44.93 fF |
-| Greatest input slew | 0.417 ns at u_mode_drive/A | 0.676 ns |
+| Greatest output slew | 0.606 ns at u_mode/Y | 0.825 ns |
+| Greatest load slew | 0.606 ns at u_mode_drive/A | 0.825 ns |
 | signoff routed | LVS (600 devices) and DRC clean, 6 of 6 items | |
-| Precheck | 794 rules, errors only in the 6 global density rules of Activ and Metal1 to Metal5, 0 from the 31 antenna rules | |
+| Precheck | 788 rules on the 1 mm tile with no error, 0 from the 31 antenna rules | |
+| Least global density margin | Metal4 38.90% and Metal3 38.95% against the least 35% | |
 
 tests/test_crosscheck.py adds the extracted capacitance of the net mode_n and four Liberty pin capacitances by hand and compares the sum with the load that the limits check reads from OpenSTA, at both corners.
 
+tests/test_block_limits.py works out by hand the slew at u_second/A behind a wire of 20 kOhm and 0.02 pF (tests/cases/block_limits/resistive.spef): ln 9 times the Elmore delay R (C + Cpin), plus the driver's Liberty transition at the SDC's 0.2 ns input slew and the whole net load. OpenSTA must lie within 30% of it at each edge and corner. Run with `pytest -s` on commit f1c567c, OpenSTA gave 0.94 (rise) and 0.95 (fall) times the hand figure at tt, and 0.93 and 0.95 at ss.
+
 ## Build times
 
-Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit 1d31a2b with an empty HOME, side by side on the 8-core development machine. One was limited to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both exited 0 and ended with `SIGNOFF OPEN`, and both gave the same figures with 1145 tests passed. `signoff run` includes the four benches of the specification at both corners and the two fault runs of efls_diode_removed. The sizing study (`make study`), the comparison with sg13g2_LevelUp and the DICE flip-flop's strike run and area estimate are not part of CI.
+Each Make stage prints its wall time. The figures below come from two runs of `bash .ci/run` on clean clones of commit f1c567c with an empty HOME, side by side on the 8-core development machine. One was limited to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both exited 0 and ended with `SIGNOFF OPEN`, and both gave the same figures with 1236 tests passed and 6 expected failures. The whole run is the time from the clone to the last line of output. `signoff run` includes the four benches of the specification at both corners and the two fault runs of efls_diode_removed. The sizing study (`make study`), the comparison with sg13g2_LevelUp and the DICE flip-flop's strike run and area estimate are not part of CI.
 
 | Stage | 6 cores (s) | 2 cores (s) |
 |---|---|---|
-| packages | 1.0 | 1.1 |
-| gds | 24.3 | 27.3 |
-| lef | 2.1 | 1.8 |
-| extract | 8.4 | 7.9 |
-| char | 79.1 | 105.1 |
-| lib | 1.3 | 1.0 |
-| verilog | 1.8 | 1.2 |
-| block | 47.2 | 49.5 |
-| test | 211.2 | 224.0 |
-| kept | 0.2 | 0.2 |
-| limits | 1.4 | 1.7 |
-| precheck | 76.1 | 145.1 |
-| signoff | 64.5 | 128.0 |
-| whole .ci/run | 519 | 694 |
+| packages | 1.4 | 1.2 |
+| gds | 26.5 | 29.7 |
+| lef | 1.7 | 1.9 |
+| extract | 7.5 | 8.6 |
+| char | 73.9 | 93.1 |
+| lib | 1.1 | 1.1 |
+| verilog | 1.7 | 1.4 |
+| block | 48.2 | 54.4 |
+| test | 252.4 | 245.4 |
+| kept | 1.2 | 0.8 |
+| limits | 1.5 | 1.2 |
+| precheck | 60.9 | 155.5 |
+| signoff | 57.4 | 108.1 |
+| whole .ci/run | 535 | 702 |
 
 Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` with `taskset -c 0,1` in the 2-core clone of 9aa56c0 after its CI run, took the times below. The stress bench runs one deck for each cell in parallel, and the VDDL sweep runs its two end points in parallel and then its eight bisection steps one at a time. The static bench runs one operating point.
 
@@ -483,7 +487,7 @@ Each bench alone, run as `python -m hardlib.qa.BENCH --corner CORNER` with `task
 
 The tests of the sizing study, of the comparison with sg13g2_LevelUp and of the DICE strike run each run their decks once, and the characteriser's tests start every edge from the DC state. The tests of the cell assemblers draw the flip-flop twice, once with the template and once with moved well edges, and the router takes most of that time. pytest runs one test at a time, so the test stage takes about as long on six cores as on two. The gds stage is the flip-flop's router, and the block stage is mostly OpenROAD's detailed router, which needs more iterations around the flip-flops' pins.
 
-The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables, on a tile of 344.64 um that grows with the block. It took 145.1 s on two cores.
+The precheck is the kit's run_drc.py split over the cores it may use (`--mp`), with its density and antenna tables, on the fixed tile of 1 mm. It took 155.5 s on two cores, against 145.1 s for the tile of 344.64 um in the runs of 1d31a2b. The kept check starts Yosys and OpenROAD once each, which takes about a second.
 
 In the two runs on commit df8cc0d, characterisation of the two cells took about 11 s on two cores. One combinational arc at one corner is 5 ngspice runs of 5 instances each, which took 2.2 s to 2.3 s of ngspice in those runs. The phases that run once per cell and corner took 0.2 s (pins), 1.2 s to 1.3 s (library figures) and 2.4 s (max_capacitance at ss).
 
@@ -503,7 +507,7 @@ That is about 30 minutes on two cores, over the 25 minutes that the plan allows 
 
 ## Open items
 
-signoff/pending lists every figure that is not met yet and every cell, bench, study, block step and fault of the plan that is not built yet, each with its reason. No release is cut while it holds a row. The project's review table is doc/design_review.rst.
+signoff/pending lists every figure that is not met yet and every cell, bench, study, block step and fault of the plan that is not built yet, each with its reason. No release is cut while it holds a row. A row that starts with `miss:` names a test case of the project's own checks that fails today. The test stays in as a strict expected failure of pytest, so it fails the tests when the case starts to pass and the row must go. The project's review table is doc/design_review.rst.
 
 ## Source tree
 
