@@ -7,7 +7,8 @@ import subprocess
 import pytest
 
 from hardlib import tech
-from hardlib.block.netlist import NetlistError, bit_names, compare, main, read_routed, read_verilog, unescape
+from hardlib.block.netlist import (NetlistError, bit_names, compare, main, pin_nets, read_routed, read_verilog,
+                                   unescape)
 
 CASES = tech.ROOT / "tests" / "cases" / "block_netlist"
 SMALL = CASES / "small.v"
@@ -100,6 +101,14 @@ def test_bit_names(order):
     }
     names = bit_names(dict(list(netnames.items())[::order]))
     assert names == {7: "chain", 2: "bus[4]", 3: "bus[5]", 4: "bus[6]", 5: "rising[1]", 6: "rising[0]"}
+
+
+def test_pin_nets():
+    print("checking that a bus pin splits by bit, an empty connection is open and an unnamed signal fails")
+    assert pin_nets("u", {"D": [2, 3], "Q": [], "C": [4]}, {2: "a[0]", 3: "a[1]", 4: "c"}, "x.v") == \
+        {"D[0]": "a[0]", "D[1]": "a[1]", "Q": None, "C": "c"}
+    with pytest.raises(NetlistError, match="pin A of instance u is on a signal that Yosys names nowhere"):
+        pin_nets("u", {"A": [9]}, {2: "a"}, "x.v")
 
 
 def test_routed_from_def():

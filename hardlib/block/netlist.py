@@ -97,6 +97,8 @@ def pin_nets(name, connections, nets, path):
             if isinstance(bit, str):
                 raise NetlistError(f"{path}: pin {pin} of instance {name} is tied to the constant {bit}, which "
                                    f"the check does not follow")
+            if bit not in nets:
+                raise NetlistError(f"{path}: pin {pin} of instance {name} is on a signal that Yosys names nowhere")
             pins[pin if len(bits) == 1 else f"{pin}[{position}]"] = nets[bit]
     return pins
 
