@@ -471,7 +471,7 @@ def test_shifter_attributes(shifter_written):
     assert (data.attribute("related_power_pin"), data.attribute("related_ground_pin")) == ("VDD", "VSS")
     assert data.complex == [("input_voltage_range", ["1.08", "1.32"])]
     output = cell.child("pin", "Y")
-    assert output.complex == [("output_voltage_range", ["3", "3.6"])]
+    assert output.complex == [("output_voltage_range", ["3", "3.3"])]
     assert not set(LEVEL_ATTRIBUTES) & set(output.attributes)
     assert output.attribute("function") == "A"
 
@@ -564,7 +564,7 @@ def test_shifter_corner_without_vddl(tmp_path):
 
 @pytest.mark.parametrize("key, value, inside", [
     ("vddl", 1.08, True), ("vddl", 1.0799, False), ("vddl", 1.32, True), ("vddl", 1.3201, False),
-    ("vdd", 3.0, True), ("vdd", 2.9999, False), ("vdd", 3.6, True), ("vdd", 3.6001, False),
+    ("vdd", 3.0, True), ("vdd", 2.9999, False), ("vdd", 3.3, True), ("vdd", 3.3001, False),
 ])
 def test_shifter_corner_inside_the_ranges(tmp_path, key, value, inside):
     print(f"checking {key} = {value} V {'passes' if inside else 'fails'} against the [level_shifter] ranges")
@@ -579,7 +579,7 @@ def test_shifter_corner_inside_the_ranges(tmp_path, key, value, inside):
         write_shifter(tmp_path / "lib", char=edited_shifter(tmp_path, SHIFTER_CELLS, change))
     else:
         name = "input_range_v 1.08 to 1.32 V leaves out VDDL" if key == "vddl" else \
-            "output_range_v 3 to 3.6 V leaves out VDD"
+            "output_range_v 3 to 3.3 V leaves out VDD"
         shifter_fails(tmp_path, SHIFTER_CELLS, change, name)
 
 
@@ -594,24 +594,24 @@ def edited_settings(tmp_path, old, new):
 
 
 def test_level_shifter_settings():
-    print("checking tech/characterisation.toml gives the kit's sg13g2_io supply ranges")
+    print("checking tech/characterisation.toml gives the input range of the kit's sg13g2_io and outputs up to 3.3 V")
     ranges = char_settings.load_level_shifter()
-    assert (ranges.input_range_v, ranges.output_range_v) == ((1.08, 1.32), (3.0, 3.6))
+    assert (ranges.input_range_v, ranges.output_range_v) == ((1.08, 1.32), (3.0, 3.3))
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("input_range_v = [1.08, 1.32]", "input_range_v = [1.32, 1.08]", "must rise"),
-    ("output_range_v = [3.0, 3.6]", "output_range_v = [3.6, 3.0]", "must rise"),
+    ("output_range_v = [3.0, 3.3]", "output_range_v = [3.3, 3.0]", "must rise"),
     ("input_range_v = [1.08, 1.32]", "input_range_v = [1.2, 1.2]", "must rise"),
     ("input_range_v = [1.08, 1.32]", "input_range_v = [0, 1.32]", "must rise"),
     ("input_range_v = [1.08, 1.32]", "input_range_v = [1.08, inf]", "must rise"),
     ("input_range_v = [1.08, 1.32]", "input_range_v = [nan, 1.32]", "must rise"),
     ("input_range_v = [1.08, 1.32]", 'input_range_v = "1.08 to 1.32"', "must be a list of two numbers"),
     ("input_range_v = [1.08, 1.32]", "input_range_v = [1.08, 1.2, 1.32]", "must be a list of two numbers"),
-    ("output_range_v = [3.0, 3.6]", 'output_range_v = [3.0, "3.6"]', "must be a list of two numbers"),
-    ("output_range_v = [3.0, 3.6]", "output_range_v = [true, 3.6]", "must be a list of two numbers"),
-    ("output_range_v = [3.0, 3.6]\n", "", "'output_range_v' must be a list"),
-    ("output_range_v = [3.0, 3.6]\n", "output_range_v = [3.0, 3.6]\noutput_range = 3.3\n", "unknown keys output_range"),
+    ("output_range_v = [3.0, 3.3]", 'output_range_v = [3.0, "3.3"]', "must be a list of two numbers"),
+    ("output_range_v = [3.0, 3.3]", "output_range_v = [true, 3.3]", "must be a list of two numbers"),
+    ("output_range_v = [3.0, 3.3]\n", "", "'output_range_v' must be a list"),
+    ("output_range_v = [3.0, 3.3]\n", "output_range_v = [3.0, 3.3]\noutput_range = 3.3\n", "unknown keys output_range"),
     ("[level_shifter]", "[level_shifters]", "unknown keys level_shifters"),
     ("input_range_v = [1.08, 1.32]", "input_range_v = [1.08, 1.32", "not valid TOML"),
 ])

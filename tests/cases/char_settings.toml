@@ -20,4 +20,4 @@ step_limit = 200000
 # Supply ranges of a low-to-high shifter, as the project's settings give them
 [level_shifter]
 input_range_v = [1.08, 1.32]
-output_range_v = [3.0, 3.6]
+output_range_v = [3.0, 3.3]

@@ -76,7 +76,7 @@ library (mvh_tt) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      output_voltage_range (3, 3.6);
+      output_voltage_range (3, 3.3);
       function : "A";
       min_capacitance : 0.00586913;
       max_capacitance : 0.0863932;

@@ -39,7 +39,7 @@ With A high, OUT is high and MP1 is off, so V rests two thresholds under VDD and
 
 The sizing study hardlib/study/sizing_efls.py ran 72 two-drop candidates at tt and ss on the schematic, and doc/study_efls.md is its report. It keeps the one-drop cell that was drawn before as the earlier design. You run it again with `make study`, which is not part of `make check` and took 465 s on eight workers in the run that the report names. In that run every candidate met the clauses of the study, and it chose the fastest mean delay at ss among those whose estimated area is no larger than the kit's sg13g2_LevelUp. The drawn cell takes 25 sites, the same as the estimate.
 
-The Liberty marks the cell `is_level_shifter : true` and `level_shifter_type : LH`. Pin A has `level_shifter_data_pin`, `input_signal_level : VDDL` and `input_voltage_range (1.08, 1.32)`, and Y has `output_voltage_range (3, 3.6)`. The ranges are the supplies of the kit's own sg13g2_io Liberty files, and tech/characterisation.toml holds them. Characterisation drives A from 0 V to VDDL, the corner parameter `vddl`, and measures each delay from A at VDDL/2. Each edge starts from the DC operating point, so the falling edge starts with V two thresholds under VDD, as after a long hold with A high. The cell settles for 30 ns after each edge (`settle_ns` in tech/characterisation.toml). `signoff run` drives A in the same way, from the `levels` key of the cell in signoff/hardlib.toml, and holds each logic vector for 12 ns (`step_ns`), twice the slowest fall of the ss Liberty.
+The Liberty marks the cell `is_level_shifter : true` and `level_shifter_type : LH`. Pin A has `level_shifter_data_pin`, `input_signal_level : VDDL` and `input_voltage_range (1.08, 1.32)`, and Y has `output_voltage_range (3, 3.3)`. The input range is the supply range of the kit's own sg13g2_io Liberty files. The output range ends at the tt supply of 3.3 V, because at a 3.6 V supply every signal cell of the library exceeds the 3.6 V rating on its transitions. tech/characterisation.toml holds both ranges. Characterisation drives A from 0 V to VDDL, the corner parameter `vddl`, and measures each delay from A at VDDL/2. Each edge starts from the DC operating point, so the falling edge starts with V two thresholds under VDD, as after a long hold with A high. After a shorter high, V has not settled down and the fall is faster, so the Liberty's falling delay is the cell's longest and must not be taken as a minimum delay in hold checks. The cell settles for 30 ns after each edge (`settle_ns` in tech/characterisation.toml). `signoff run` drives A in the same way, from the `levels` key of the cell in signoff/hardlib.toml, and holds each logic vector for 12 ns (`step_ns`), twice the slowest fall of the ss Liberty.
 
 These figures come from the Liberty of the CI runs listed under Build times, at slew index 2 and load index 2 of each corner. The static current is the leakage power of each state divided by VDD.
 
@@ -88,7 +88,7 @@ mvh_dfrbp_dice_x1 is a rising-edge D flip-flop with an active-low reset, with th
 
 ### Design
 
-Each latch has four storage nodes, x1 to x4 (m_x1 to m_x4 in the master and s_x1 to s_x4 in the slave). Node x(i) has a PMOS pull-up gated by x(i-1) and an NMOS pull-down gated by x(i+1), with x4 wrapping to x1, so x1 and x3 hold one value and x2 and x4 the other. The pull-downs are 0.3/0.9 um and the pull-ups 0.5/0.45 um, so that a 1.0/0.45 um transmission gate can write each node at ss.
+Each latch has four storage nodes, x1 to x4 (m_x1 to m_x4 in the master and s_x1 to s_x4 in the slave). Node x(i) has a PMOS pull-up gated by x(i-1) and an NMOS pull-down gated by x(i+1), with x4 wrapping to x1, so x1 and x3 hold one value and x2 and x4 the other. The pull-downs are 0.3/0.9 um and the pull-ups 0.5/0.45 um, so that a 1.0/0.45 um transmission gate can write each node at ss. At -40 C and 3.0 V the flip-flop fails to store a 0 with fast NMOS and slow PMOS devices, and at ss its write is then too slow for the housekeeping block's 10 ns clock.
 
 | Group | Devices | Nets |
 |---|---|---|
@@ -231,6 +231,8 @@ The characteriser simulates the netlist that `signoff extract` writes, with the 
 |---|---|---|---|---|---|---|
 | tt | mos_tt | typ | 3.3 V | 1.2 V | 25 C | lib/mvh_tt.lib |
 | ss | mos_ss | wcs | 3.0 V | 1.08 V | 125 C | lib/mvh_ss.lib |
+
+The library is characterised and checked at 25 C and 125 C only.
 
 | Item | Value |
 |---|---|
